@@ -1,0 +1,60 @@
+nelcellvga eye: whole macro with the sequencer, PRBS7 at 1 Gb/s, maximum gain
+* The input holds zero differential, plus the 5 mV offset, while the sequencer keeps code 7.
+* PRBS7 starts at hand-over (hold + 2 clock edges after EN) and tools/eye.py reads 254 bits
+* from hand-over + 100 ns. Transient devices are silent, so a seeded Gaussian source sized
+* from a .noise run of this deck stands in for the input-referred noise.
+.param igc=100u code=0 fl=0 hold=30 ten=50n rstpulse=1 enlow=1 clkstop=1
+.param tdata={55n + (hold + 2)*10n} vpp=10m voff=5m vnoise=0 tnoise=0.2n
+.include ../spice/nelcellvga.sp
+.include ../spice/nelcellvga_core.sp
+.include ../spice/vga_cascade.sp
+.include fixture.inc
+.include sequencer.inc
+
+* INPUT
+VCM cm 0 {vdd-0.45}
+.include prbs7.inc
+VOFF tiap cmp dc {voff}
+* the noise steps start off the 0.1 ns grid of the other sources; a step that lands on a
+* source breakpoint stops ngspice with a time step too small
+VNZ tian cmn dc 0 ac 1 trrandom(2 {tnoise} 0.0371n {vnoise} 0)
+
+.control
+set num_threads=1
+
+* NOISE SIZING
+* white noise held for tnoise has a one-sided density of 2 sigma^2 tnoise
+alterparam voff=0
+reset
+noise v(outp,outn) VNZ lin 1 100e6 100e6
+setplot noise1
+let vn = inoise_spectrum
+let sigma = vn / sqrt(2 * 0.2e-9)
+let vn_nv = vn * 1e9
+let sigma_uv = sigma * 1e6
+echo "noise_nv = $&vn_nv"
+echo "noise_sigma_uv = $&sigma_uv"
+
+* TRANSIENT
+alterparam voff=5m
+alterparam vnoise = $&sigma
+reset
+save vdd outp outn seg0 vdd#branch xdut.xcore.dcp xdut.xcore.dcn
+tran 5p 730n 0 10p
+let supply = v(vdd)[0]
+meas tran idd avg vdd#branch from=475n to=729n
+let power_mw = -idd * supply * 1e3
+echo "power_mw = $&power_mw"
+let half = supply / 2
+meas tran handover when v(seg0)=half fall=last
+let handover_ns = handover * 1e9
+echo "handover_ns = $&handover_ns"
+let dcoc_diff = v(xdut.xcore.dcp) - v(xdut.xcore.dcn)
+meas tran dcoc_hand find dcoc_diff at=375n
+let dcoc_hand_mv = dcoc_hand * 1e3
+echo "dcoc_handover_mv = $&dcoc_hand_mv"
+let vout = v(outp) - v(outn)
+linearize vout
+wrdata eye.txt vout
+.endc
+.end

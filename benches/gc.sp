@@ -1,0 +1,41 @@
+nelcellvga gc: gain control range from I_gc = 1 uA to 100 uA
+.param code=0 igc=100u
+.include ../spice/nelcellvga.sp
+.include ../spice/nelcellvga_core.sp
+.include ../spice/vga_cascade.sp
+.include fixture.inc
+.include pins.inc
+
+* INPUT
+VCM cm 0 {vdd-0.45}
+VDP tiap cm dc 0 ac 0.5
+VDN tian cm dc 0 ac -0.5
+
+.control
+set num_threads=1
+save outp outn inp inn vigc#branch
+
+* MAXIMUM GAIN
+alterparam igc=100u
+reset
+op
+let igc_high = i(vigc)*1e6
+ac lin 1 20e6 20e6
+let high = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+
+* MINIMUM GAIN
+alterparam igc=1u
+reset
+op
+let igc_low = op2.i(vigc)*1e6
+ac lin 1 20e6 20e6
+let low = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+
+let range = ac1.high[0] - ac2.low[0]
+echo "igc_high_ua = $&igc_high"
+echo "igc_low_ua = $&igc_low"
+echo "gain_high_db = $&ac1.high[0]"
+echo "gain_low_db = $&ac2.low[0]"
+echo "range_db = $&range"
+.endc
+.end

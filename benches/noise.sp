@@ -1,0 +1,24 @@
+nelcellvga noise: input-referred noise density at 100 MHz, maximum gain
+.param code=0
+.include ../spice/nelcellvga.sp
+.include ../spice/nelcellvga_core.sp
+.include ../spice/vga_cascade.sp
+.include fixture.inc
+.include pins.inc
+
+* INPUT
+* the whole differential input sits in VDP, so inoise is referred to it
+VCM cm 0 {vdd-0.45}
+VDP tiap cm dc 0 ac 1
+VDN tian cm dc 0
+
+.control
+set num_threads=1
+noise v(outp,outn) VDP dec 10 10Meg 1G
+setplot noise1
+let vn = inoise_spectrum
+meas noise vn100 find vn at=100e6
+let vn_nv = vn100*1e9
+echo "vn_nv = $&vn_nv"
+.endc
+.end

@@ -1,0 +1,50 @@
+.subckt vga_cell VDD VSS INP INN OUTP OUTN FBP FBN VSIG VDUMP VBF DCP DCN VBDC
+
+* FIRST STAGE G1
+* R_L near 500 ohm, 0.25 V drop at 0.5 mA
+XRX1 VDD xp VSS sky130_fd_pr__res_high_po w=2 l=1.85
+XRX2 VDD xn VSS sky130_fd_pr__res_high_po w=2 l=1.85
+* gm near 5.6 mS at 0.5 mA, gm/Id 11
+XG1P xn INP s1 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XG1N xp INN s1 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* signal tail, 20 times the VSIG diode
+XT1 s1 VSIG VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+* dump sinks, half the spare tail current each
+XD1P xp VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XD1N xn VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* SECOND STAGE G2
+XRO1 VDD OUTP VSS sky130_fd_pr__res_high_po w=2 l=1.85
+XRO2 VDD OUTN VSS sky130_fd_pr__res_high_po w=2 l=1.85
+* same as G1
+XG2P OUTN xp s2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XG2N OUTP xn s2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XT2 s2 VSIG VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+XD2P OUTP VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XD2N OUTN VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* FEEDBACK PAIR GF
+* gm near 0.7 mS a side sets A0*beta near 1
+XGFP xp FBP sf VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XGFN xn FBN sf VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 100 uA at the VBF density
+XTF sf VBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* DCOC AUX PAIR
+* 150 uA a side at 7.5 uA/um, gm near 2.4 mS
+XAP xp DCP sa VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XAN xn DCN sa VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 300 uA at the VBN density
+XTA sa VBDC VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* WIRE LOADS
+* estimated wire load
+CWXP xp VSS 5f
+* estimated wire load
+CWXN xn VSS 5f
+* estimated wire load
+CWOP OUTP VSS 5f
+* estimated wire load
+CWON OUTN VSS 5f
+
+.ends vga_cell
