@@ -21,7 +21,6 @@ ac dec 40 100k 20G
 let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 meas ac g20 find gain at=20e6
 let peak = vecmax(gain) - g20
-meas ac fpeak when gain=vecmax(gain)
 let g3 = g20 - 3
 meas ac fbw when gain=g3 fall=last
 echo "gain_db = $&g20"

@@ -19,23 +19,23 @@ save outp outn inp inn vigc#branch
 alterparam igc=100u
 reset
 op
-let igc_high = i(vigc)*1e6
+let igc_high_ua = i(vigc)*1e6
+echo "igc_high_ua = $&igc_high_ua"
 ac lin 1 20e6 20e6
 let high = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+echo "gain_high_db = $&high"
 
 * MINIMUM GAIN
 alterparam igc=1u
 reset
 op
-let igc_low = op2.i(vigc)*1e6
+let igc_low_ua = i(vigc)*1e6
+echo "igc_low_ua = $&igc_low_ua"
 ac lin 1 20e6 20e6
 let low = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+echo "gain_low_db = $&low"
 
-let range = ac1.high[0] - ac2.low[0]
-echo "igc_high_ua = $&igc_high"
-echo "igc_low_ua = $&igc_low"
-echo "gain_high_db = $&ac1.high[0]"
-echo "gain_low_db = $&ac2.low[0]"
+let range = ac1.high - low
 echo "range_db = $&range"
 .endc
 .end

@@ -14,11 +14,9 @@ VDN tian cm dc 0
 
 .control
 set num_threads=1
-noise v(outp,outn) VDP dec 10 10Meg 1G
+noise v(outp,outn) VDP lin 1 100Meg 100Meg
 setplot noise1
-let vn = inoise_spectrum
-meas noise vn100 find vn at=100e6
-let vn_nv = vn100*1e9
+let vn_nv = inoise_spectrum*1e9
 echo "vn_nv = $&vn_nv"
 .endc
 .end

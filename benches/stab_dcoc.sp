@@ -63,12 +63,20 @@ echo "fc_mhz = $&fc_mhz"
 echo "pm_deg = $&pm"
 
 * CORRECTION RANGE
-* input-referred offset at which the closed-loop output offset reaches 30 mV
-dc VDP -60m 60m 1m
+* The loop holds the output offset until the aux pair runs out of tail current, where the
+* slope of output against input offset rises to the open-loop gain. The range is the input
+* offset nearest zero at which the slope reaches ten times its value at zero.
+dc VDP -150m 150m 1m
 let offset = v(outp)-v(outn)
-meas dc low when offset=-30m fall=1
-meas dc high when offset=30m rise=last
-let range_mv = (high-low)*1e3/2
+let slope = abs(deriv(offset))
+let limit = 10 * slope[150]
+let input = vector(length(offset))*1e-3 - 0.15
+let outside = abs(input) + 1 - (slope ge limit)
+let range_mv = vecmin(outside)*1e3
 echo "correction_range_mv = $&range_mv"
+meas dc plus30 when offset=30m cross=1
+meas dc minus30 when offset=-30m cross=1
+let limit_mv = min(abs(plus30), abs(minus30))*1e3
+echo "offset_limit_mv = $&limit_mv"
 .endc
 .end

@@ -9,14 +9,14 @@ XMsink VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XMdec VDD VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.2 pF, holds VG against chain coupling
 
 * CHAIN P
-XMpb SNSP VG BP0 VDD sky130_fd_pr__pfet_01v8 w=1 l=3.38 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ R(code 7) 78 kohm with one switch on
-XMp0 BP0 VG BP1 VDD sky130_fd_pr__pfet_01v8 w=1 l=6.24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6.24 sq, R(code 0) 1.3 Mohm
-XMp1 BP1 VG BP2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.18 sq, R(code 1) = 1.494 R(code 2)
-XMp2 BP2 VG BP3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.80 sq, R(code 2) = 1.494 R(code 3)
-XMp3 BP3 VG BP4 VDD sky130_fd_pr__pfet_01v8 w=1 l=3.75 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.88 sq, R(code 3) = 1.494 R(code 4)
-XMp4 BP4 VG BP5 VDD sky130_fd_pr__pfet_01v8 w=1 l=3.76 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 sq, R(code 4) = 1.494 R(code 5)
-XMp5 BP5 VG BP6 VDD sky130_fd_pr__pfet_01v8 w=1 l=3.36 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.84 sq, R(code 5) = 1.494 R(code 6)
-XMp6 BP6 VG DCP VDD sky130_fd_pr__pfet_01v8 w=1 l=2.81 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.56 sq, R(code 6) = 1.494 R(code 7)
+XMpb SNSP VG BP0 VDD sky130_fd_pr__pfet_01v8 w=1 l=1.02 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.02 sq, base, sets R(code 7)
+XMp0 BP0 VG BP1 VDD sky130_fd_pr__pfet_01v8 w=1 l=5.62 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5.62 sq, sets R(code 0)
+XMp1 BP1 VG BP2 VDD sky130_fd_pr__pfet_01v8 w=1 l=3.77 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3.77 sq, R(code 1) = 1.494 R(code 2)
+XMp2 BP2 VG BP3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2.52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.52 sq, R(code 2) = 1.494 R(code 3)
+XMp3 BP3 VG BP4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1.69 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.69 sq, R(code 3) = 1.494 R(code 4)
+XMp4 BP4 VG BP5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1.13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.13 sq, R(code 4) = 1.494 R(code 5)
+XMp5 BP5 VG BP6 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.76 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.76 sq, R(code 5) = 1.494 R(code 6)
+XMp6 BP6 VG DCP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 sq, R(code 6) = 1.494 R(code 7)
 
 * BYPASS P
 * Each switch spans its own segment and every one ahead of it. For a thermometer code this
@@ -30,14 +30,14 @@ XMsp5 BP0 SEGN5 BP6 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XMsp6 BP0 SEGN6 DCP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm on, 1 % of R(code 7)
 
 * CHAIN N
-XMnb SNSN VG BN0 VDD sky130_fd_pr__pfet_01v8 w=1 l=3.38 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ R(code 7) 78 kohm with one switch on
-XMn0 BN0 VG BN1 VDD sky130_fd_pr__pfet_01v8 w=1 l=6.24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6.24 sq, R(code 0) 1.3 Mohm
-XMn1 BN1 VG BN2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.18 sq, R(code 1) = 1.494 R(code 2)
-XMn2 BN2 VG BN3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.80 sq, R(code 2) = 1.494 R(code 3)
-XMn3 BN3 VG BN4 VDD sky130_fd_pr__pfet_01v8 w=1 l=3.75 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.88 sq, R(code 3) = 1.494 R(code 4)
-XMn4 BN4 VG BN5 VDD sky130_fd_pr__pfet_01v8 w=1 l=3.76 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 sq, R(code 4) = 1.494 R(code 5)
-XMn5 BN5 VG BN6 VDD sky130_fd_pr__pfet_01v8 w=1 l=3.36 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.84 sq, R(code 5) = 1.494 R(code 6)
-XMn6 BN6 VG DCN VDD sky130_fd_pr__pfet_01v8 w=1 l=2.81 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.56 sq, R(code 6) = 1.494 R(code 7)
+XMnb SNSN VG BN0 VDD sky130_fd_pr__pfet_01v8 w=1 l=1.02 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.02 sq, base, sets R(code 7)
+XMn0 BN0 VG BN1 VDD sky130_fd_pr__pfet_01v8 w=1 l=5.62 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5.62 sq, sets R(code 0)
+XMn1 BN1 VG BN2 VDD sky130_fd_pr__pfet_01v8 w=1 l=3.77 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3.77 sq, R(code 1) = 1.494 R(code 2)
+XMn2 BN2 VG BN3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2.52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.52 sq, R(code 2) = 1.494 R(code 3)
+XMn3 BN3 VG BN4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1.69 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.69 sq, R(code 3) = 1.494 R(code 4)
+XMn4 BN4 VG BN5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1.13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.13 sq, R(code 4) = 1.494 R(code 5)
+XMn5 BN5 VG BN6 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.76 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.76 sq, R(code 5) = 1.494 R(code 6)
+XMn6 BN6 VG DCN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 sq, R(code 6) = 1.494 R(code 7)
 
 * BYPASS N
 XMsn0 BN0 SEGN0 BN1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm on, 1 % of R(code 7)
@@ -49,8 +49,8 @@ XMsn5 BN0 SEGN5 BN6 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XMsn6 BN0 SEGN6 DCN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm on, 1 % of R(code 7)
 
 * HOLD CAPACITORS
-XMcp VSS DCP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 12.5 pF, inverted at 1.6 V
-XMcn VSS DCN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 12.5 pF, inverted at 1.6 V
+XMcp VSS DCP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=30 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 25 pF, inverted at 1.6 V
+XMcn VSS DCN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=30 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 25 pF, inverted at 1.6 V
 
 * EQUALISER
 XMeq DCP DCOC_ON DCN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm, leaves under 1 % of the open-loop offset

@@ -1,9 +1,10 @@
 .subckt vga_cell VDD VSS INP INN OUTP OUTN FBP FBN VSIG VDUMP VBF DCP DCN VBDC
 
 * FIRST STAGE G1
-* R_L near 500 ohm, 0.25 V drop at 0.5 mA
-XRX1 VDD xp VSS sky130_fd_pr__res_high_po w=2 l=1.85
-XRX2 VDD xn VSS sky130_fd_pr__res_high_po w=2 l=1.85
+* R_L near 500 ohm, 0.25 V drop at 0.5 mA. Wide loads keep the head resistance, whose
+* mismatch is 6.3 %/sqrt(w), near a tenth of R_L, so the pair offset stays small.
+XRX1 VDD xp VSS sky130_fd_pr__res_high_po w=6 l=7.96
+XRX2 VDD xn VSS sky130_fd_pr__res_high_po w=6 l=7.96
 * gm near 5.6 mS at 0.5 mA, gm/Id 11
 XG1P xn INP s1 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XG1N xp INN s1 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
@@ -14,8 +15,8 @@ XD1P xp VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25
 XD1N xn VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 * SECOND STAGE G2
-XRO1 VDD OUTP VSS sky130_fd_pr__res_high_po w=2 l=1.85
-XRO2 VDD OUTN VSS sky130_fd_pr__res_high_po w=2 l=1.85
+XRO1 VDD OUTP VSS sky130_fd_pr__res_high_po w=6 l=7.96
+XRO2 VDD OUTN VSS sky130_fd_pr__res_high_po w=6 l=7.96
 * same as G1
 XG2P OUTN xp s2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XG2N OUTP xn s2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
@@ -31,11 +32,12 @@ XGFN xn FBN sf VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 p
 XTF sf VBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DCOC AUX PAIR
-* 150 uA a side at 7.5 uA/um, gm near 2.4 mS
-XAP xp DCP sa VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XAN xn DCN sa VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 300 uA at the VBN density
-XTA sa VBDC VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* The residual offset is the input offset times gm_G1/gm_aux, so gm_aux is near 0.7 gm_G1.
+* 300 uA a side at 7.5 uA/um, gm near 4.5 mS; L = 0.3 halves the pair's own offset.
+XAP xp DCP sa VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XAN xn DCN sa VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 600 uA at the VBN density
+XTA sa VBDC VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * WIRE LOADS
 * estimated wire load
