@@ -1,7 +1,10 @@
 ROOT := $(abspath .)
 COSIM := build/cosim
+CONFIG := signoff/nelcellvga.toml
+CORNER ?= tt
+SIGNOFF_SIM := signoff sim $(CONFIG)
 
-.PHONY: all cosim
+.PHONY: all cosim prbs test unit signoff eye op dr7 modes plots clean
 
 all: cosim
 
@@ -17,3 +20,55 @@ $(COSIM)/dcoc_seq_cosim.so: rtl/dcoc_seq.sv rtl/dcoc_seq_cosim.sv
 	cd $(COSIM) && ngspice vlnggen -- -sv --top-module dcoc_seq_cosim \
 		dcoc_seq_cosim.v $(ROOT)/rtl/dcoc_seq.sv > vlnggen.log 2>&1
 	test -f $@
+
+# GENERATED BENCH DATA
+prbs: benches/prbs7.inc
+
+benches/prbs7.inc: tools/prbs.py
+	python3 tools/prbs.py $@
+
+# TESTS
+# Our own tests first, then every configuration in signoff/, then the open items.
+test: all unit signoff
+
+unit:
+	python3 tools/prbs.py build/prbs7.inc && cmp build/prbs7.inc benches/prbs7.inc
+	python3 -m pytest -q tests
+
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config -j $$(nproc) || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# MAIN JOB
+# The whole circuit passing PRBS7 at the typical corner, with its eye plot.
+eye: all
+	$(SIGNOFF_SIM) eye --corner tt --out build/eye
+	python3 tools/plot.py eye build/eye/spec/eye/tt/eye.txt doc/eye_tt.png
+
+# RECORDED RUNS
+op:
+	$(SIGNOFF_SIM) op --corner $(CORNER) --out build/op/$(CORNER)
+	cp build/op/$(CORNER)/spec/op/$(CORNER)/optable.md build/op/optable_$(CORNER).md
+
+dr7:
+	mkdir -p build/dr7
+	cd build/dr7 && ngspice -b $(ROOT)/benches/gc_bias_mismatch.sp | tee run.log | grep -i "igc\|floor"
+
+# Mode runs of the offset bench: each prints V(DCP,DCN) at hand-over and the offset at 2 us.
+MODES := hold=0 hold=255 rstpulse=1.25u enlow=1.25u clkstop=0 clkstop=1.2u+enlow=1.25u
+
+modes: all
+	for mode in $(MODES); do \
+		$(SIGNOFF_SIM) offset --corner tt --samples 0 $$(echo $$mode | sed 's/^/--at /; s/+/ --at /g') \
+			--out build/modes/$$(echo $$mode | tr '=.+' '__-') | grep "^offset"; \
+	done
+
+plots: eye
+	$(SIGNOFF_SIM) ac --corner tt --out build/gain
+	python3 tools/plot.py gain build/gain/spec/ac doc/gain_tt.png
+
+clean:
+	rm -rf build

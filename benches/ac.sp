@@ -27,5 +27,6 @@ echo "gain_db = $&g20"
 echo "peak_db = $&peak"
 let bw = fbw/1e6
 echo "bw_mhz = $&bw"
+wrdata gain.txt gain
 .endc
 .end

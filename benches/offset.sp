@@ -25,12 +25,18 @@ let vout = v(outp) - v(outn)
 let dcoc_diff = v(xdut.xcore.dcp) - v(xdut.xcore.dcn)
 
 * HAND-OVER
-meas tran handover when v(seg0)=half fall=last
-meas tran dcoc_hand find dcoc_diff at=handover
-let handover_ns = handover * 1e9
-let dcoc_hand_mv = dcoc_hand * 1e3
-echo "handover_ns = $&handover_ns"
-echo "dcoc_handover_mv = $&dcoc_hand_mv"
+* the last sample at code 7; with hold = 255 or no clock there is none inside the run
+let code7 = v(seg0) gt half
+let last7 = vecmax(code7 * vector(length(code7)))
+let handover_ns = time[last7] * 1e9
+let dcoc_hand_mv = dcoc_diff[last7] * 1e3
+if code7[length(code7) - 1] > 0.5
+  echo "handover_ns = -1"
+  echo "dcoc_end_mv = $&dcoc_hand_mv"
+else
+  echo "handover_ns = $&handover_ns"
+  echo "dcoc_handover_mv = $&dcoc_hand_mv"
+end
 
 * RESIDUAL OFFSET
 * read over the 10 ns that end 2 us after EN rises
