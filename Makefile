@@ -4,7 +4,7 @@ CONFIG := signoff/nelcellvga.toml
 CORNER ?= tt
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
-.PHONY: all cosim prbs test unit signoff eye op dr7 modes plots clean
+.PHONY: all cosim prbs test unit signoff eye eye-mismatch op dr7 modes plots clean
 
 all: cosim
 
@@ -49,6 +49,20 @@ eye: all
 	python3 tools/plot.py eye build/eye/spec/eye/tt/eye.txt doc/eye_tt.png
 
 # RECORDED RUNS
+# signoff draws mismatch only for rows with samples, and the eye rows have none, so this run
+# takes the tt eye deck that signoff wrote and switches mismatch on with a fixed seed.
+SEED ?= 1
+EYE_RUN := build/eye/spec/eye/tt
+
+eye-mismatch: eye
+	rm -rf build/eye_mismatch && mkdir -p build/eye_mismatch
+	sed 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/; s/^\.option seed=1 /.option seed=$(SEED) /' \
+		$(EYE_RUN)/run.sp > build/eye_mismatch/run.sp
+	cp $(EYE_RUN)/cells.spice build/eye_mismatch/
+	cd build/eye_mismatch && SPICE_USERINIT_DIR=$(ROOT)/build/eye/spice ngspice -b run.sp > run.log 2>&1
+	grep "^power_mw\|^dcoc_handover_mv" build/eye_mismatch/run.log
+	SIGNOFF_DIR=build/eye_mismatch python3 tools/eye.py --start 475e-9 --bits 254
+
 op:
 	$(SIGNOFF_SIM) op --corner $(CORNER) --out build/op/$(CORNER)
 	cp build/op/$(CORNER)/spec/op/$(CORNER)/optable.md build/op/optable_$(CORNER).md

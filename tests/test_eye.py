@@ -11,19 +11,10 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import eye  # noqa: E402
+from prbs import prbs7  # noqa: E402
 
 UI = 1e-9
 RAMP = 40e-12  # each side of a crossing
-
-
-def prbs7(count):
-    state = 0x7F
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
 
 
 def waveform(bits, one=0.30, zero=-0.28, late_rise=20e-12, early_fall=30e-12,

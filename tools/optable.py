@@ -109,6 +109,11 @@ def parse(text):
     return table
 
 
+def margin_mv(values):
+    """Vds - Vdsat in mV, by magnitude, so a pfet reads like an nfet."""
+    return (abs(values["vds"]) - abs(values["vdsat"])) * 1e3
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cells = subcircuits()
@@ -134,8 +139,7 @@ def main():
     for path, _ in devices:
         margins = {}
         for state in ("on", "off"):
-            values = table[state][path]
-            margins[state] = (abs(values["vds"]) - abs(values["vdsat"])) * 1e3
+            margins[state] = margin_mv(table[state][path])
         current = abs(table["on"][path]["id"]) * 1e6
         stack = not NOT_STACK.search(path) and current > 0.01
         if stack:

@@ -15,3 +15,56 @@ schematic runs at the corner named.
   give 0.69 V at tt and leave the sinks 0.42 V at ss_cold.
 - **ngspice error "unknown parameter (*)".** A `*` comment after a device line is read as a
   parameter. Comments on device lines use `$`.
+
+## gc_bias
+
+- **Start-up stuck at ss_cold.** The first start-up device injected current from vbp into
+  vbnc. With |Vtp| + Vtn above 1.62 V it held both nodes in a 0.55 uA state with the kick node
+  high. The start-up device now pulls vbp to VSS.
+- **Model check error in the ss bin.** A pull-up pfet of 0.42/20 um failed BSIM4's parameter
+  check (negative Pclm). It is now 0.42/8 um.
+- **Gain law too steep.** With a pure k I_gc signal tail the cascade gain at 1 uA was -88 dB
+  at tt and -101 dB at ff_hot, where gate-drain feedthrough made a 2.4 dB rise near 5 GHz and
+  failed the peaking row. A floor of about I_T/14 beside the I_gc mirror holds the 1 uA gain
+  near -40 dB with no peaking.
+- **Output common mode moving with gain.** Dump sinks at L = 0.5 um carried 14 % more load
+  current at 1 uA than at 100 uA, since they sit at 1.5 V of Vds against 0.6 V on their
+  diode. Sinks and diode at L = 1 um bring this to 3 %.
+
+## vga_cell
+
+- **Cell gain 8.5 dB with 25 um pairs.** Output conductance at L = 0.15 um and the Gf, aux and
+  dump drains pulled A0 down. Pairs of 50 um (gm/Id near 13.5) give 11.75 dB and 3.4 GHz.
+- **A0 beta near 1.25 with a 125 uA Gf tail.** Cut to 100 uA.
+- **PMOS bleeder at X without headroom.** At 75 uA and 0.15 V of Vds a 20/0.5 um pfet shows
+  -41 mV of Vds - Vdsat at ss_cold, and even 75/0.5 um only +43 mV. The bleeder was removed and
+  the aux current is carried by the X loads.
+- **Offset row missed at tt (49.6 mV on one of 10 samples).** The residual is the input
+  offset times gm_G1/gm_aux, and the head mismatch of 2 um poly loads (6.3 %/sqrt(w)) was the
+  largest single term. Loads of 6 x 7.96 um and an aux pair of 40/0.3 um on 0.6 mA bring the
+  worst of 10 samples to 23.3 mV.
+
+## dcoc_lpf
+
+- **Width-dependent resistance.** A 4.67 um pfet showed 124 kohm/sq against 82 kohm/sq for
+  1 um at the same gate bias, so R(0)/R(7) came out 13.8. Every chain device is now 1 um wide.
+- **Replica 16 mV above the CML common mode.** The VBN mirror gives 22 uA, not 25 uA, at its
+  lower Vds. The replica resistor was lengthened to 25.8 um.
+- **Loop peaking of 2.5 dB at tt and 3.5 dB at ss_hot.** Once the chain was lengthened for
+  the higher T0, its own gate capacitance (parallel fingers up to m = 5) made a distributed
+  RC line with a pole near 1 MHz at code 0, where the loop gain is still 0.2 to 0.3. The chain
+  is now single 1 um devices, the hold capacitor is 25 pF a side and the chain is half as long,
+  which leaves 0.71 dB worst.
+
+## Sequencer and benches
+
+- **vlnggen library name.** With only .sv sources it wrote a hidden file build/cosim/.so.
+  The Makefile links the wrapper as a .v file and passes -sv.
+- **Verilator starts every flop at zero.** With a reset value of code 7 in the register,
+  seg_on would show code 0 during a reset that starts low, since no negedge is seen. The
+  register holds the inverted code, so zero means code 7.
+- **Time step too small at 20 ns in the eye bench.** A trrandom step that lands on a PWL
+  breakpoint of a pin source stops the transient. The noise steps start 37.1 ps off the grid.
+- **Mismatch samples that would not repeat by hand.** A run deck from signoff's folder gave
+  other offsets under plain ngspice, because signoff's start-up file sets ngbehavior=hsa. Runs
+  by hand take SPICE_USERINIT_DIR from the run's own spice folder.
