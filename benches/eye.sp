@@ -3,7 +3,7 @@ nelcellvga eye: whole macro with the sequencer, PRBS7 at 1 Gb/s, maximum gain
 * PRBS7 starts at hand-over (hold + 2 clock edges after EN) and tools/eye.py reads 254 bits
 * from hand-over + 100 ns. Transient devices are silent, so a seeded Gaussian source sized
 * from a .noise run of this deck stands in for the input-referred noise.
-.param igc=100u code=0 fl=0 hold=30 ten=50n rstpulse=1 enlow=1 clkstop=1
+.param igc=100u fl=0 hold=30 ten=50n rstpulse=1 enlow=1 clkstop=1
 .param tdata={55n + (hold + 2)*10n} vpp=10m voff=5m vnoise=0 tnoise=0.2n
 .include ../spice/nelcellvga.sp
 .include ../spice/nelcellvga_core.sp
@@ -23,13 +23,15 @@ VNZ tian cmn dc 0 ac 1 trrandom(2 {tnoise} 0.0371n {vnoise} 0)
 set num_threads=1
 
 * NOISE SIZING
-* white noise held for tnoise has a one-sided density of 2 sigma^2 tnoise
+* white noise held for tnoise has a one-sided density of 2 sigma^2 tnoise; hold_time
+* below must equal tnoise
 alterparam voff=0
 reset
 noise v(outp,outn) VNZ lin 1 100e6 100e6
 setplot noise1
 let vn = inoise_spectrum
-let sigma = vn / sqrt(2 * 0.2e-9)
+let hold_time = 0.2e-9
+let sigma = vn / sqrt(2 * hold_time)
 let vn_nv = vn * 1e9
 let sigma_uv = sigma * 1e6
 echo "noise_nv = $&vn_nv"
@@ -39,12 +41,15 @@ echo "noise_sigma_uv = $&sigma_uv"
 alterparam voff=5m
 alterparam vnoise = $&sigma
 reset
-save vdd outp outn seg0 vdd#branch xdut.xcore.dcp xdut.xcore.dcn
+save vdd outp outn seg0 vdd#branch vigc#branch xdut.xcore.dcp xdut.xcore.dcn
 tran 5p 730n 0 10p
 let supply = v(vdd)[0]
 meas tran idd avg vdd#branch from=475n to=729n
 let power_mw = -idd * supply * 1e3
 echo "power_mw = $&power_mw"
+meas tran igc_avg avg vigc#branch from=475n to=729n
+let igc_ua = igc_avg*1e6
+echo "igc_ua = $&igc_ua"
 let half = supply / 2
 meas tran handover when v(seg0)=half fall=last
 let handover_ns = handover * 1e9

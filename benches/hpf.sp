@@ -13,7 +13,12 @@ VDN tian cm dc 0 ac -0.5
 
 .control
 set num_threads=1
-save outp outn inp inn
+save outp outn inp inn vigc#branch
+
+* GAIN-CONTROL CURRENT
+op
+let igc_ua = i(vigc)*1e6
+echo "igc_ua = $&igc_ua"
 
 * SLOWEST CODE
 alterparam code=0

@@ -14,6 +14,9 @@ VDN tian cm dc 0
 
 .control
 set num_threads=1
+op
+let igc_ua = i(vigc)*1e6
+echo "igc_ua = $&igc_ua"
 noise v(outp,outn) VDP lin 1 100Meg 100Meg
 setplot noise1
 let vn_nv = inoise_spectrum*1e9

@@ -2,7 +2,7 @@ nelcellvga offset: residual output offset 2 us after enable at the slowest code
 * The 5 mV input offset comes through the source; mismatch comes from the sample's seed.
 * The pin parameters move the mode runs: a mid-run RST_N pulse, an EN low pulse, another
 * hold, or CLK stopped at {clkstop}.
-.param igc=100u code=0 fl=0 hold=100 ten=50n rstpulse=1 enlow=1 clkstop=1
+.param igc=100u fl=0 hold=100 ten=50n rstpulse=1 enlow=1 clkstop=1
 .param voff=5m
 .include ../spice/nelcellvga.sp
 .include ../spice/nelcellvga_core.sp
@@ -17,7 +17,7 @@ VOFN tian cm dc {-voff/2}
 
 .control
 set num_threads=1
-save vdd outp outn seg0 xdut.xcore.dcp xdut.xcore.dcn
+save vdd outp outn seg0 vigc#branch xdut.xcore.dcp xdut.xcore.dcn
 tran 1n 2.15u 0 2n
 let supply = v(vdd)[0]
 let half = supply / 2
@@ -42,6 +42,9 @@ end
 * read over the 10 ns that end 2 us after EN rises
 meas tran residual avg vout from=2.04u to=2.05u
 let offset_mv = abs(residual) * 1e3
+meas tran igc_avg avg vigc#branch from=2.04u to=2.05u
+let igc_ua = igc_avg*1e6
+echo "igc_ua = $&igc_ua"
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -42,7 +42,10 @@ VDN tian cm dc 0
 
 .control
 set num_threads=1
-save xdut.xcore.dcp xdut.xcore.dcn xdut.xcore.auxp xdut.xcore.auxn outp outn
+save xdut.xcore.dcp xdut.xcore.dcn xdut.xcore.auxp xdut.xcore.auxn outp outn vigc#branch
+op
+let igc_ua = i(vigc)*1e6
+echo "igc_ua = $&igc_ua"
 
 * LOOP GAIN
 ac dec 40 100 1G

@@ -4,15 +4,18 @@
 
 * SUPPLY RAMP
 VDD vdd 0 pwl(0 0 200n {vdd})
-IGC vdd igc {igc_start}
-RGC vdd igc 1G
+IGC vdd igcs {igc_start}
+RGC vdd igcs 1G
+VIGC igcs igc 0
 
 XBIAS vdd 0 igc vsig vdump vbf vbn gc_bias
 
 .control
 set num_threads=1
-save v(vdd) v(xbias.src)
+save v(vdd) v(xbias.src) vigc#branch
 tran 2n 20u uic
+let igc_end = vigc#branch[length(vigc#branch)-1]*1e6
+echo "igc_ua = $&igc_end"
 
 * The core current is the R_B voltage over R_B, so its settling is read on that voltage.
 let vfinal = v(xbias.src)[length(v(xbias.src))-1]

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan.
-They worked concrete cases through it and reported faults with a failing case. A second review
-of the plan added R1 to R3, and the first-cut simulations added F1 to F5. Each row names the
+Before design the plan was checked against the requirements alone, by working concrete cases
+through it, and every fault was kept with its failing case (DR1 to DR8). A second review of the
+plan added R1 to R3, and the first-cut simulations added F1 to F5. Each row names the
 test or run that covers it. A run marked *planned* belongs to the corner work and has not been
 made yet.
 
