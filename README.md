@@ -96,6 +96,21 @@ stopped), `make dr7` (gain-control bias with mismatch at 1, 3 and 10 uA) and
 | FL[2:0] | input | DC-offset corner code after hand-over, 0 slowest, 7 fastest |
 | HOLD[7:0] | input | clock cycles at code 7 after EN rises |
 
+## Blocks
+
+| block | ports | notes |
+|---|---|---|
+| gc_bias | VDD VSS IGC VSIG VDUMP VBF VBN | constant-gm core with R_B in res_high_po, knee near 32 uA at tt |
+| vga_cell | VDD VSS INP INN OUTP OUTN FBP FBN VSIG VDUMP VBF DCP DCN VBDC | FBP/FBN are the Gf gates, tied to OUTP/OUTN above it, so the stability bench can break the loop |
+| vga_cascade | VDD VSS INP INN OUTP OUTN VSIG VDUMP VBF DCP DCN VBDC | three cells; the aux pairs of cells 2 and 3 are tied off |
+| dcoc_lpf | VDD VSS SNSP SNSN DCP DCN SEGN0..SEGN6 DCOC_ON VBN | replica-biased triode chains, 25 pF MOS capacitor a side, equaliser |
+| out_buf | VDD VSS INP INN OUTP OUTN SNSP SNSN VBN | CML with poly loads, then source followers |
+| nelcellvga_core | VDD VSS INP INN OUTP OUTN IGC SEGN0..SEGN6 DCOC_ON | the analog blocks and their estimated wire loads |
+| nelcellvga | VDD VSS INP INN OUTP OUTN IGC EN SEG0..SEG6 | the core with the kit inverters and buffers that the logic drives |
+
+The aux tail of cell 1 is biased from VBN and stays on at all times, so node X carries the same
+current with the loop open or closed and no PMOS bleeder is needed.
+
 ## Files
 
 | path | contents |
