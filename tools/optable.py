@@ -13,7 +13,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/nelcellvga_core.sp", "spice/vga_cascade.sp"]
-BLOCKS = ["gc_bias", "vga_cell", "dcoc_lpf", "out_buf"]
 KIT_FET = re.compile(r"sky130_fd_pr__([np]fet_01v8)$")
 MARGIN_MV = 100
 
