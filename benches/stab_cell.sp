@@ -5,7 +5,7 @@ VDD vdd 0 {vdd}
 IGC vdd igcsrc {igc}
 RGC vdd igcsrc 1G
 VIGC igcsrc igc 0
-XBIAS vdd 0 igc vsig vdump vbf vbn gc_bias
+XBIAS vdd 0 igc isig isig_gate isig_next vdump vbf vbn gc_bias
 
 * TIA-LIKE SOURCE, NO SIGNAL
 VCM tia 0 {vdd-0.45}
@@ -20,7 +20,7 @@ RDP dc dcp 10k
 RDN dc dcn 10k
 
 * CELL UNDER TEST
-XCELL vdd 0 inp inn outp outn fbp fbn vsig vdump vbf dcp dcn vbn vga_cell
+XCELL vdd 0 inp inn outp outn fbp fbn isig vdump vbf dcp dcn vbn vga_cell
 
 * LOOP BREAK
 * The inductors carry the output DC to the Gf gates and the capacitors inject the test
@@ -34,8 +34,8 @@ VTN tn 0 dc 0 ac -0.5
 
 * LOADS
 * A second cell keeps the Gf gate load that the break removed, with its X nodes biased as in use.
-XGATE vdd 0 tia tia gatep gaten outp outn vsig vdump vbf 0 0 0 vga_cell
-XNEXT vdd 0 outp outn nextp nextn nextp nextn vsig vdump vbf 0 0 0 vga_cell
+XGATE vdd 0 tia tia gatep gaten outp outn isig_gate vdump vbf 0 0 0 vga_cell
+XNEXT vdd 0 outp outn nextp nextn nextp nextn isig_next vdump vbf 0 0 0 vga_cell
 
 .control
 set num_threads=1

@@ -9,8 +9,8 @@ nelcellvga stab_dcoc: DC-offset loop gain and phase margin at the fastest code
 * Same instances and wire loads as spice/nelcellvga_core.sp. The inductors close the loop
 * at DC, so the operating point is the closed-loop one, and open it for the AC test signal.
 .subckt nelcellvga_core VDD VSS INP INN OUTP OUTN IGC SEGN0 SEGN1 SEGN2 SEGN3 SEGN4 SEGN5 SEGN6 DCOC_ON
-Xbias VDD VSS IGC VSIG VDUMP VBF VBN gc_bias
-Xvga VDD VSS INP INN STGP STGN VSIG VDUMP VBF AUXP AUXN VBN vga_cascade
+Xbias VDD VSS IGC ISIG1 ISIG2 ISIG3 VDUMP VBF VBN gc_bias
+Xvga VDD VSS INP INN STGP STGN ISIG1 ISIG2 ISIG3 VDUMP VBF AUXP AUXN VBN vga_cascade
 Xbuf VDD VSS STGP STGN OUTP OUTN SNSP SNSN VBN out_buf
 Xdcoc VDD VSS SNSP SNSN DCP DCN SEGN0 SEGN1 SEGN2 SEGN3 SEGN4 SEGN5 SEGN6 DCOC_ON VBN dcoc_lpf
 Cw_stgp STGP VSS 10f
@@ -19,7 +19,9 @@ Cw_snsp SNSP VSS 15f
 Cw_snsn SNSN VSS 15f
 Cw_dcp DCP VSS 30f
 Cw_dcn DCN VSS 30f
-Cw_vsig VSIG VSS 50f
+Cw_isig1 ISIG1 VSS 50f
+Cw_isig2 ISIG2 VSS 50f
+Cw_isig3 ISIG3 VSS 50f
 Cw_vdump VDUMP VSS 50f
 Cw_vbf VBF VSS 50f
 Cw_vbn VBN VSS 80f

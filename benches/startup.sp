@@ -8,7 +8,7 @@ IGC vdd igcs {igc_start}
 RGC vdd igcs 1G
 VIGC igcs igc 0
 
-XBIAS vdd 0 igc vsig vdump vbf vbn gc_bias
+XBIAS vdd 0 igc isig1 isig2 isig3 vdump vbf vbn gc_bias
 
 .control
 set num_threads=1
