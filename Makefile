@@ -4,7 +4,7 @@ CONFIG := signoff/nelcellvga.toml
 CORNER ?= tt
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
-.PHONY: all cosim prbs test unit signoff eye eye-mismatch op dr7 modes plots clean
+.PHONY: all cosim prbs test unit signoff eye eye-mismatch crossings op dr7 modes plots clean
 
 all: cosim
 
@@ -62,6 +62,14 @@ eye-mismatch: eye
 	cd build/eye_mismatch && SPICE_USERINIT_DIR=$(ROOT)/build/eye/spice ngspice -b run.sp > run.log 2>&1
 	grep "^power_mw\|^dcoc_handover_mv" build/eye_mismatch/run.log
 	SIGNOFF_DIR=build/eye_mismatch python3 tools/eye.py --start 475e-9 --bits 254
+
+# The crossings of the specification's ranges, outside the five sign-off corners, are named
+# in benches/crossings.toml.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | paste -sd, -)
+CROSSING_BENCHES ?= op startup stab_cell hpf ac eye
+
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings -j $$(nproc)
 
 op:
 	$(SIGNOFF_SIM) op --corner $(CORNER) --out build/op/$(CORNER)
