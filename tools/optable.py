@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """Vds - Vdsat of every transistor of the analog core, with the DC-offset loop on and off.
 
-Runs as a signoff command bench: it builds a deck from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
-the levels above the leaf blocks, runs the operating point, and writes optable.md beside it.
+Runs as a signoff command bench. Extracted blocks have renumbered devices, so each transistor
+is known by its drain, gate and source nets, and fingers on the same three nets are one row.
 """
 
 import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,52 +17,71 @@ LEVELS = ["spice/nelcellvga_core.sp", "spice/vga_cascade.sp"]
 KIT_FET = re.compile(r"sky130_fd_pr__([np]fet_01v8)$")
 MARGIN_MV = 100
 
-# Devices that work off saturation on purpose: triode chain and switches, capacitors, the
-# I_gc mirrors that the clamp pushes into triode past the knee,
-# the start-up devices, and the aux pair of cells 2 and 3, which is tied off.
-NOT_STACK = re.compile(r"\.xdcoc\.xm(p[b0-6]|n[b0-6]|sp\d|sn\d|cp|cn|eq|dec)$|\.xbias\.x(s\d|g|fl)$|\.xc[23]\.x(ap|an|ta)$")
+Device = namedtuple("Device", "path model drain gate source")
 
 
-def subcircuits():
-    """{name: [(instance, cell or model)]} from the project's SPICE files."""
+def read_subcircuits(text):
+    """{name: (ports, [(instance, nodes, target)])} from SPICE text."""
     found = {}
-    for path in sorted((ROOT / "spice").glob("*.sp")):
-        current = None
-        for raw in path.read_text().splitlines():
-            line = raw.split("$")[0].strip()
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                current = words[1].lower()
-                found[current] = []
-            elif words[0].lower().startswith(".ends"):
-                current = None
-            elif current and words[0][0] in "xX":
-                target = next(word for word in reversed(words) if "=" not in word)
-                found[current].append((words[0].lower(), target.lower()))
+    current = None
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    for line in joined:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].startswith(".ends"):
+            current = None
+        elif current and words[0][0] == "x":
+            positional = [word for word in words[1:] if "=" not in word]
+            found[current][1].append((words[0], positional[:-1], positional[-1]))
     return found
 
 
-def transistors(cells, top, path):
-    for instance, target in cells.get(top, []):
-        if KIT_FET.match(target):
-            yield f"{path}.{instance}", KIT_FET.match(target).group(1)
+def transistors(cells, top, path, nets):
+    """Every kit transistor under `top`, with its nets named from the top of the deck."""
+    ports, items = cells[top]
+    local = dict(zip(ports, nets))
+
+    def net(name):
+        return local.get(name, name if name == "0" else f"{path}.{name}")
+
+    for instance, nodes, target in items:
+        if match := KIT_FET.match(target):
+            drain, gate, source = (net(node) for node in nodes[:3])
+            yield Device(f"{path}.{instance}", match[1], drain, gate, source)
         elif target in cells:
-            yield from transistors(cells, target, f"{path}.{instance}")
+            yield from transistors(cells, target, f"{path}.{instance}", [net(node) for node in nodes])
 
 
-def deck(devices, header, netlist):
+def outside_stack(device):
+    """Devices that work off saturation on purpose: triode chain and its decoupling, switches,
+    capacitors and shorted dummies, start-up devices, and the I_gc mirrors that the clamp
+    pushes into triode past the knee."""
+    return (device.drain == device.source
+            or re.search(r"\.xdcoc\.vg$", device.gate)
+            or re.search(r"(^|\.)(segn\d?|dcoc_on)$", device.gate)
+            or re.search(r"kick$", device.drain) or re.search(r"kick$", device.gate)
+            or (device.drain.endswith(".gsense") and not device.gate.endswith(".gsense")))
+
+
+def deck(devices, header, netlist, levels):
     probes = []
-    for path, model in devices:
-        name = f"@m.{path}.msky130_fd_pr__{model}"
+    for device in devices:
+        name = f"@m.{device.path}.msky130_fd_pr__{device.model}"
         probes.append(f"print {name}[vds] {name}[vdsat] {name}[id]")
-    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    includes = "\n".join(f".include {ROOT / level}" for level in levels)
     probe_text = "\n".join(probes)
     return f"""* operating point table
 .include {header}
 .include {netlist}
-{levels}
+{includes}
 .param igc=100u dcoc=1
 VDD vdd 0 {{vdd}}
 VIGS igs 0 {{vdd}}
@@ -113,42 +133,81 @@ def margin_mv(values):
     return (abs(values["vds"]) - abs(values["vdsat"])) * 1e3
 
 
+def rows_by_nets(devices, table):
+    """One row for each drain, gate and source, with the worst margin of its fingers."""
+    rows = {}
+    for device in devices:
+        key = (device.drain, device.gate, device.source)
+        row = rows.setdefault(key, {"fingers": 0, "current": 0.0, "stack": False})
+        row["fingers"] += 1
+        row["current"] += abs(table["on"][device.path]["id"]) * 1e6
+        for state in ("on", "off"):
+            margin = margin_mv(table[state][device.path])
+            row[state] = min(row.get(state, margin), margin)
+        row["outside"] = bool(outside_stack(device))
+    for row in rows.values():
+        row["stack"] = not row["outside"] and row["current"] > 0.01
+    return rows
+
+
+def worst(rows, state):
+    """The stack row with the smallest margin in one state, as (key, margin)."""
+    stack = [(key, row[state]) for key, row in rows.items() if row["stack"]]
+    if not stack:
+        raise ValueError("no stack transistor carries current")
+    return min(stack, key=lambda item: item[1])
+
+
+def short(net):
+    return net.removeprefix("xdut.")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    cells = subcircuits()
-    devices = list(transistors(cells, "nelcellvga_core", "xdut"))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    cells = read_subcircuits(netlist.read_text())
+    levels = []
+    for level in LEVELS:
+        defined = read_subcircuits((ROOT / level).read_text())
+        if not set(defined) <= set(cells):
+            levels.append(level)
+            cells.update({name: body for name, body in defined.items() if name not in cells})
+    ports = cells["nelcellvga_core"][0]
+    top = ["vdd", "0", "inp", "inn", "outp", "outn", "igc"] + ["segn"] * 7 + ["dcoc_on"]
+    if len(ports) != len(top):
+        print("optable: nelcellvga_core has other ports than the deck expects", file=sys.stderr)
+        return 1
+    devices = list(transistors(cells, "nelcellvga_core", "xdut", top))
     if not devices:
         print("optable: no transistor found under nelcellvga_core", file=sys.stderr)
         return 1
-    (folder / "op.sp").write_text(deck(devices, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    (folder / "op.sp").write_text(deck(devices, os.environ["SIGNOFF_HEADER"], netlist, levels))
     run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "op.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"(?m)^(Error|ERROR)", run.stdout + run.stderr):
         print("optable: ngspice failed, see op.log", file=sys.stderr)
         return 1
     table = parse(run.stdout)
-    if set(table) != {"on", "off"} or any(len(table[state]) != len(devices) for state in table):
+    if set(table) != {"on", "off"} or any(set(table[state]) != {device.path for device in devices} for state in table):
         print("optable: the operating point did not print every device in both states", file=sys.stderr)
         return 1
 
+    rows = rows_by_nets(devices, table)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    rows = [f"# Vds - Vdsat at {corner}, I_gc = 100 uA, schematic", "",
-            "| device | DCOC on (mV) | DCOC off (mV) | Id on (uA) | in the stack |", "|---|---|---|---|---|"]
-    worst = {}
-    for path, _ in devices:
-        margins = {}
-        for state in ("on", "off"):
-            margins[state] = margin_mv(table[state][path])
-        current = abs(table["on"][path]["id"]) * 1e6
-        stack = not NOT_STACK.search(path) and current > 0.01
-        if stack:
-            for state in margins:
-                worst[state] = min(worst.get(state, 1e9), margins[state])
-        flag = "" if not stack or min(margins.values()) >= MARGIN_MV else " **low**"
-        rows.append(f"| {path[5:]} | {margins['on']:.0f} | {margins['off']:.0f} | {current:.1f} | {'yes' if stack else 'no'}{flag} |")
-    (folder / "optable.md").write_text("\n".join(rows) + "\n")
-    print(f"margin_on_mv = {worst['on']:.1f}")
-    print(f"margin_off_mv = {worst['off']:.1f}")
+    lines = [f"# Vds - Vdsat at {corner}, I_gc = 100 uA", "",
+             "| drain | gate | source | fingers | DCOC on (mV) | DCOC off (mV) | Id on (uA) | in the stack |",
+             "|---|---|---|---|---|---|---|---|"]
+    for (drain, gate, source), row in rows.items():
+        flag = "" if not row["stack"] or min(row["on"], row["off"]) >= MARGIN_MV else " **low**"
+        lines.append(f"| {short(drain)} | {short(gate)} | {short(source)} | {row['fingers']} | {row['on']:.0f} | "
+                     f"{row['off']:.0f} | {row['current']:.1f} | {'yes' if row['stack'] else 'no'}{flag} |")
+    (key_on, margin_on), (key_off, margin_off) = worst(rows, "on"), worst(rows, "off")
+    lines += ["", f"Worst with the loop closed: drain {short(key_on[0])}, {margin_on:.0f} mV.",
+              f"Worst with the loop open: drain {short(key_off[0])}, {margin_off:.0f} mV."]
+    (folder / "optable.md").write_text("\n".join(lines) + "\n")
+    print(f"margin_on_mv = {margin_on:.1f}")
+    print(f"margin_off_mv = {margin_off:.1f}")
+    print(f"margin_mv = {min(margin_on, margin_off):.1f}")
     print(f"devices = {len(devices)}")
     return 0
 
