@@ -2,7 +2,6 @@ nelcellvga ac: gain, bandwidth and peaking at the buffer output
 .param code=0
 .include ../spice/nelcellvga.sp
 .include ../spice/nelcellvga_core.sp
-.include ../spice/vga_cascade.sp
 .include fixture.inc
 .include pins.inc
 

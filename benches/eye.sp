@@ -7,7 +7,6 @@ nelcellvga eye: whole macro with the sequencer, PRBS7 at 1 Gb/s, maximum gain
 .param tdata={55n + (hold + 2)*10n} vpp=10m voff=5m vnoise=0 tnoise=0.2n
 .include ../spice/nelcellvga.sp
 .include ../spice/nelcellvga_core.sp
-.include ../spice/vga_cascade.sp
 .include fixture.inc
 .include sequencer.inc
 

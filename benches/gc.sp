@@ -2,7 +2,6 @@ nelcellvga gc: gain control range from I_gc = 1 uA to 100 uA
 .param code=0 igc=100u
 .include ../spice/nelcellvga.sp
 .include ../spice/nelcellvga_core.sp
-.include ../spice/vga_cascade.sp
 .include fixture.inc
 .include pins.inc
 

@@ -2,7 +2,6 @@ nelcellvga hpf: lower corner of the DC-offset loop at the slowest and fastest co
 .param code=0 igc=100u
 .include ../spice/nelcellvga.sp
 .include ../spice/nelcellvga_core.sp
-.include ../spice/vga_cascade.sp
 .include fixture.inc
 .include pins.inc
 

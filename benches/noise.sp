@@ -2,7 +2,6 @@ nelcellvga noise: input-referred noise density at 100 MHz, maximum gain
 .param code=0
 .include ../spice/nelcellvga.sp
 .include ../spice/nelcellvga_core.sp
-.include ../spice/vga_cascade.sp
 .include fixture.inc
 .include pins.inc
 

@@ -6,7 +6,6 @@ nelcellvga offset: residual output offset 2 us after enable at the slowest code
 .param voff=5m
 .include ../spice/nelcellvga.sp
 .include ../spice/nelcellvga_core.sp
-.include ../spice/vga_cascade.sp
 .include fixture.inc
 .include sequencer.inc
 

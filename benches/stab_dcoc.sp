@@ -1,7 +1,6 @@
 nelcellvga stab_dcoc: DC-offset loop gain and phase margin at the fastest code
 .param code=7
 .include ../spice/nelcellvga.sp
-.include ../spice/vga_cascade.sp
 .include fixture.inc
 .include pins.inc
 
