@@ -29,7 +29,7 @@ benches/prbs7.inc: tools/prbs.py
 
 # TESTS
 # Our own tests first, then every configuration in signoff/, then the open items.
-test: all unit signoff
+test: setup all unit signoff
 
 unit:
 	python3 tools/prbs.py build/prbs7.inc && cmp build/prbs7.inc benches/prbs7.inc
@@ -42,9 +42,15 @@ signoff: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# SET-UP
+# Installs the Debian and Python packages that are missing and checks for the other tools.
+.PHONY: setup
+setup:
+	@bash tools/setup.sh
+
 # MAIN JOB
 # The whole circuit passing PRBS7 at the typical corner, with its eye plot.
-eye: all
+eye: setup all
 	$(SIGNOFF_SIM) eye --corner tt --out build/eye
 	python3 tools/plot.py eye build/eye/spec/eye/tt/eye.txt doc/eye_tt.png
 

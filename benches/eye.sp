@@ -1,8 +1,8 @@
 nelcellvga eye: whole macro with the sequencer, PRBS7 at 1 Gb/s, maximum gain
 * The input holds zero differential, plus the 5 mV offset, while the sequencer keeps code 7.
-* PRBS7 starts at hand-over (hold + 2 clock edges after EN) and tools/eye.py reads 254 bits
-* from hand-over + 100 ns. Transient devices are silent, so a seeded Gaussian source sized
-* from a .noise run of this deck stands in for the input-referred noise.
+* PRBS7 starts at hand-over, on the (hold + 3)rd clock edge after EN, and tools/eye.py reads
+* 254 bits from hand-over + 100 ns. Transient devices are silent, so a seeded Gaussian source
+* sized from a .noise run of this deck stands in for the input-referred noise.
 .param igc=100u fl=0 hold=30 ten=50n rstpulse=1 enlow=1 clkstop=1
 .param tdata={55n + (hold + 2)*10n} vpp=10m voff=5m vnoise=0 tnoise=0.2n
 .include ../spice/nelcellvga.sp
@@ -40,7 +40,7 @@ echo "noise_sigma_uv = $&sigma_uv"
 alterparam voff=5m
 alterparam vnoise = $&sigma
 reset
-save vdd outp outn seg0 vdd#branch vigc#branch xdut.xcore.dcp xdut.xcore.dcn
+save vdd outp outn seg6 vdd#branch vigc#branch xdut.xcore.dcp xdut.xcore.dcn
 tran 5p 730n 0 10p
 let supply = v(vdd)[0]
 meas tran idd avg vdd#branch from=475n to=729n
@@ -49,14 +49,31 @@ echo "power_mw = $&power_mw"
 meas tran igc_avg avg vigc#branch from=475n to=729n
 let igc_ua = igc_avg*1e6
 echo "igc_ua = $&igc_ua"
+
+* HAND-OVER
+* Every code below 7 drops SEG6, so its last fall is the hand-over whatever FL is. With FL at 7
+* the pins never change, and the run stops rather than print a time that was not measured.
+* A failed measure keeps its old value, so each one starts from a value it cannot return.
 let half = supply / 2
-meas tran handover when v(seg0)=half fall=last
+let handover = -1
+meas tran handover when v(seg6)=half fall=last
+if handover < 0
+  echo "eye: SEG6 never falls, so there is no hand-over to time (FL at 7 or a stuck sequencer)"
+  quit 1
+end
 let handover_ns = handover * 1e9
 echo "handover_ns = $&handover_ns"
 let dcoc_diff = v(xdut.xcore.dcp) - v(xdut.xcore.dcn)
-meas tran dcoc_hand find dcoc_diff at=375n
+let dcoc_hand = 1e3
+meas tran dcoc_hand find dcoc_diff at=$&handover
+if dcoc_hand > 999
+  echo "eye: V(DCP,DCN) could not be read at hand-over"
+  quit 1
+end
 let dcoc_hand_mv = dcoc_hand * 1e3
 echo "dcoc_handover_mv = $&dcoc_hand_mv"
+
+* EYE
 let vout = v(outp) - v(outn)
 linearize vout
 wrdata eye.txt vout

@@ -16,7 +16,7 @@ VOFN tian cm dc {-voff/2}
 
 .control
 set num_threads=1
-save vdd outp outn seg0 vigc#branch xdut.xcore.dcp xdut.xcore.dcn
+save vdd outp outn seg6 vigc#branch xdut.xcore.dcp xdut.xcore.dcn
 tran 1n 2.15u 0 2n
 let supply = v(vdd)[0]
 let half = supply / 2
@@ -24,8 +24,9 @@ let vout = v(outp) - v(outn)
 let dcoc_diff = v(xdut.xcore.dcp) - v(xdut.xcore.dcn)
 
 * HAND-OVER
-* the last sample at code 7; with hold = 255 or no clock there is none inside the run
-let code7 = v(seg0) gt half
+* the last sample at code 7, which every lower code leaves through SEG6; with hold = 255
+* or no clock there is none inside the run
+let code7 = v(seg6) gt half
 let last7 = vecmax(code7 * vector(length(code7)))
 let handover_ns = time[last7] * 1e9
 let dcoc_hand_mv = dcoc_diff[last7] * 1e3

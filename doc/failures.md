@@ -1,7 +1,7 @@
 # Design failures
 
-Failures met while designing the first cut, with their cause and fix. Figures come from
-schematic runs at the corner named.
+Failures met while designing, with their cause and fix. Figures come from schematic runs at
+the corner named, unless a line says extracted.
 
 ## out_buf
 
@@ -68,3 +68,33 @@ schematic runs at the corner named.
 - **Mismatch samples that would not repeat by hand.** A run deck from signoff's folder gave
   other offsets under plain ngspice, because signoff's start-up file sets ngbehavior=hsa. Runs
   by hand take SPICE_USERINIT_DIR from the run's own spice folder.
+
+## Headroom at the corners and crossings
+
+The crossing ss_hot_lowr (ss, 85 C, 1.62 V, low R and C) carries 1.5 times the typical
+constant-gm current through resistors 14 % low, and was the worst case for every item below.
+
+- **Every VBN and VBF mirror at 12.5 uA/um.** Their Vdsat was 0.38 to 0.41 V at ss_hot_lowr
+  whatever their width, so the out_buf tail had -101 mV, the Gf tails -18 mV and the follower
+  sinks 29 mV. Both diodes now run at 2.5 uA/um and every mirror is five times wider.
+- **Signal tails short of margin in cell 1.** Node X of cell 1 also carries the aux current,
+  which left its G2 tail -23 mV. Tails at a third of the old density gave 66 mV, a 560 uA aux
+  tail (was 600 uA) gives 109 mV.
+- **Signal tails 12 % hot.** A single 3.75 um diode against a 300 um tail mirrored 1.07 mA
+  for 0.97 mA, which pushed the dump current to zero at maximum gain. Each tail is now 80
+  fingers of the diode's own 3.75/0.5 um.
+- **DCOC replica sink in triode.** Its drain is the chain gate VG, only 0.16 to 0.23 V above
+  VSS at ss, because long 1 um pfets have |Vtp| near 1.2 V. At the VBN density it had -148 mV,
+  at the new 2.5 uA/um still -45 mV. The replica, chain and switches now share an n-well at
+  VREP, which takes the body effect out of |Vtp| and lifts VG by about 30 mV, and the sink runs
+  at 0.25 uA/um from a local diode, which leaves 110 mV.
+- **f_L moved with the replica current.** The new sink carried 25 uA against 22 uA, which put
+  code 0 at 330 kHz at tt and 535 kHz at ff_cold. The local mirror is set to 23.5 uA, which
+  puts code 0 at 302 kHz at tt.
+- **gc_bias M2 and XPT at -12 and -4 mV.** The core now runs at half its density with R_B cut
+  by the square root of two, and the vbp mirrors and clamp pair are twice as wide.
+- **Bandwidth cost of the wide sinks.** The follower sinks are 500 um wide a side at the new
+  density, and their drain capacitance took the worst bandwidth from 1714 to 1464 MHz
+  (ss_cold). It was kept, since the row asks for 500 MHz and the stretch row for 800 MHz.
+- **Lower T0.** The smaller aux tail and the mirrors' new operating points took T0 at tt from
+  56 to 49.5. The offset row still holds with 16.7 mV worst of 10 samples at tt.
