@@ -12,8 +12,8 @@ XBIAS vdd 0 igc isig1 isig2 isig3 vdump vbf vbn gc_bias
 
 * CELL TAIL AND DUMP SINK COPIES
 * Drains are held near their operating points in the cell at tt.
-XDS isig1 isig1 0 0 sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-XTAIL tail isig1 0 0 sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=80
+XDS isig1 isig1 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XTAIL tail isig1 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=20
 VTAIL tail 0 0.55
 XDUMPP dumpp vdump 0 0 sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 VDUMPP dumpp 0 1.45

@@ -38,26 +38,26 @@ XG gsense IGC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 XFL gsense vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SIGNAL TAIL CLAMP
-* The replica source feeds both the sense diode and its copy, so past the knee each
-* carries half of it and I_gc drops out of the signal tail.
-* 100 uA, twice I_T/20
-XPT clamp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+* The replica source feeds the sense diode and four copies of it, so past the knee each
+* carries a fifth and I_gc drops out of the signal tail. One copy sets the dump bias here and
+* one feeds each cell, whose own diode sits beside its tails, so the VSS drop along the
+* cascade leaves the tails alone.
+* 250 uA, five times I_T/20
+XPT clamp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.6 ps=800.6
 * 0.63 uA/um at the knee, low Vsg for the XPT margin
 XPS gsense gsense clamp VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* The copy is split four ways: one share for the dump bias here and one for each cell, whose
-* own diode sits beside its tails, so the VSS drop along the cascade leaves the tails alone.
-XPM0 vsig gsense clamp VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM1 ISIG1 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM2 ISIG2 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM3 ISIG3 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* same 3.3 uA/um as the diode in each cell
-XNS vsig vsig VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XPM0 vsig gsense clamp VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XPM1 ISIG1 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XPM2 ISIG2 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XPM3 ISIG3 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* the diode of each cell, 3.3 uA/um
+XNS vsig vsig VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * DUMP BIAS
 * 100 uA, twice I_T/20
 XPTD VDUMP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
 * removes twice the signal share
-XNSD VDUMP vsig VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=8
+XNSD VDUMP vsig VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=2
 * 40 uA/um, 1/5 of a dump sink
 XND VDUMP VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
