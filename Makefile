@@ -4,9 +4,9 @@ CONFIG := signoff/nelcellvga.toml
 CORNER ?= tt
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
-.PHONY: all cosim prbs test unit signoff eye eye-mismatch crossings op dr7 modes plots clean
+.PHONY: all cosim layout prbs test unit signoff eye eye-mismatch crossings op dr7 modes plots clean
 
-all: cosim
+all: cosim layout
 
 # SEQUENCER FOR D_COSIM
 # vlnggen names its library after a source ending in .v, so the wrapper is linked under
@@ -20,6 +20,15 @@ $(COSIM)/dcoc_seq_cosim.so: rtl/dcoc_seq.sv rtl/dcoc_seq_cosim.sv
 	cd $(COSIM) && ngspice vlnggen -- -sv --top-module dcoc_seq_cosim \
 		dcoc_seq_cosim.v $(ROOT)/rtl/dcoc_seq.sv > vlnggen.log 2>&1
 	test -f $@
+
+# LAYOUT OF THE CASCADE
+# klayout.db draws vga_cell and vga_cascade; the GDS stays in build/.
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/vga_cascade.gds
+
+build/layout/vga_cascade.gds: layout/vga_cascade.py
+	$(LAYOUT_PYTHON) layout/vga_cascade.py build/layout
 
 # GENERATED BENCH DATA
 prbs: benches/prbs7.inc

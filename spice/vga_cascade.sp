@@ -5,14 +5,4 @@ XC1 VDD VSS INP INN o1p o1n o1p o1n ISIG1 VDUMP VBF DCP DCN VBDC vga_cell
 XC2 VDD VSS o1p o1n o2p o2n o2p o2n ISIG2 VDUMP VBF VSS VSS VSS vga_cell
 XC3 VDD VSS o2p o2n OUTP OUTN OUTP OUTN ISIG3 VDUMP VBF VSS VSS VSS vga_cell
 
-* INTER-CELL WIRING
-* estimated wire load
-CW1P o1p VSS 10f
-* estimated wire load
-CW1N o1n VSS 10f
-* estimated wire load
-CW2P o2p VSS 10f
-* estimated wire load
-CW2N o2n VSS 10f
-
 .ends vga_cascade
