@@ -4,7 +4,7 @@ CONFIG := signoff/nelcellvga.toml
 CORNER ?= tt
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
-.PHONY: all cosim layout prbs test unit signoff eye eye-mismatch crossings op dr7 modes plots clean
+.PHONY: all cosim layout prbs test unit signoff eye eye-mismatch crossings op rails dr7 modes plots clean
 
 all: cosim layout
 
@@ -90,6 +90,11 @@ op:
 	$(SIGNOFF_SIM) op --corner $(CORNER) --out build/op/$(CORNER)
 	cp build/op/$(CORNER)/spec/op/$(CORNER)/optable.md build/op/optable_$(CORNER).md
 
+# DR11: the extracted cascade with wire resistance against capacitance only, at tt
+rails: all
+	$(SIGNOFF_SIM) rails --corner tt --out build/rails_c
+	signoff sim benches/rails.toml rails --corner tt --out build/rails
+
 dr7:
 	mkdir -p build/dr7
 	cd build/dr7 && ngspice -b $(ROOT)/benches/gc_bias_mismatch.sp | tee run.log | grep -i "igc\|floor"
@@ -106,6 +111,7 @@ modes: all
 plots: eye
 	$(SIGNOFF_SIM) ac --corner tt --out build/gain
 	python3 tools/plot.py gain build/gain/spec/ac doc/gain_tt.png
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/vga_cascade.gds doc/layout_cascade.png
 
 clean:
 	rm -rf build

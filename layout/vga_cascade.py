@@ -268,7 +268,11 @@ def build_cell(layout):
     d = Drawing(cell)
 
     # VSS RAIL AND BOTTOM OF THE RING
+    # met4 over the rail, joined in the middle where no met3 trunk crosses, carries the
+    # cascade's 7 to 14 mA with a few mV of drop.
     d.stack(-HALF, 0.5, HALF, 6.5, "m1", "m2")
+    d.stack(-11.5, 0.5, 11.5, 6.5, "m2", "m4")
+    d.box("m4", -HALF, 0.5, HALF, 6.5)
     y = 7.0
 
     # AUX TAIL
@@ -307,6 +311,7 @@ def build_cell(layout):
     *_, top = d.mos(0.0, y + 1.4, DUMP_FINGER, DUMP_L, "abcd" * units, dumps, "VSS",
                     ["OUTP", "OUTN", "xp", "xn"])
     y = top + 0.5
+    y_sources = y
 
     # PAIRS
     top = d.pair(y + 1.4, AUX_FINGER, AUX_L, AUX_W, ("DCP", "DCN"), ("xp", "xn"), "sa")
@@ -364,6 +369,10 @@ def build_cell(layout):
         d.cuts("licon", x0, y0, x1, y1, 0.17, 0.33, 0.12)
     for x0 in (-RING - 0.6, RING):
         d.stack(x0, 2.0, x0 + 0.6, y_vdd - 0.5, "li", "m1")
+    # The sides of the ring return the tail and dump currents to the rail, so they widen to
+    # the cell edge over the source rows.
+    for x0, x1 in ((-HALF, -RING), (RING, HALF)):
+        d.box("m1", x0, 0.5, x1, y_sources)
     d.stack(-RING, 2.0, RING, 2.6, "li", "m1")
 
     # OUTPUTS TO THE RIGHT EDGE
@@ -385,10 +394,10 @@ def build_cell(layout):
     d.label("m2", "FBN", EDGE["FBN"] - 0.2, y_fb[1])
     for net in BOTTOM_PINS:
         d.label("m3", net, TRUNKS[net][0], 0.25)
-    return cell, height, y_in, y_fb
+    return cell, height, y_in, y_fb, y_sources
 
 
-def build_cascade(layout, cell, height, y_in, y_fb):
+def build_cascade(layout, cell, height, y_in, y_fb, y_sources):
     top = layout.create_cell("vga_cascade")
     d = Drawing(top)
     pitch = 2 * HALF + CELL_GAP
@@ -404,6 +413,8 @@ def build_cascade(layout, cell, height, y_in, y_fb):
             d.stack(xc + HALF + 0.3, y0, xc + HALF + CELL_GAP - 0.3, y1, "m1", high)
             for metal in METALS[1:METALS.index(high) + 1]:
                 d.box(metal, xc + HALF - 0.5, y0, xc + HALF + CELL_GAP + 0.5, y1)
+        d.box("m4", xc + HALF - 0.5, 0.5, xc + HALF + CELL_GAP + 0.5, 6.5)
+        d.box("m1", xc + HALF, 0.5, xc + HALF + CELL_GAP, y_sources)
 
     # OUTPUT TO NEXT INPUT
     for k, xc in enumerate(centers):
@@ -444,8 +455,8 @@ def build_cascade(layout, cell, height, y_in, y_fb):
 
     # PORTS
     left = centers[0] - HALF
-    d.box("m1", left, 0.5, left + 1.0, 6.5)
-    d.label("m1", "VSS", left + 0.5, 3.5)
+    # VSS is taken at the middle of the rail, which halves the longest return path
+    d.label("m4", "VSS", centers[1], 3.5)
     d.box("m1", left, height - 4.5, left + 1.0, height - 0.5)
     d.label("m1", "VDD", left + 0.5, height - 2.5)
     for net, y in (("INP", y_in[0]), ("INN", y_in[1])):
@@ -463,8 +474,8 @@ def main():
     layout.dbu = 0.001
     global LAYERS
     LAYERS = kit_layers(layout)
-    cell, height, y_in, y_fb = build_cell(layout)
-    top = build_cascade(layout, cell, height, y_in, y_fb)
+    cell, height, y_in, y_fb, y_sources = build_cell(layout)
+    top = build_cascade(layout, cell, height, y_in, y_fb, y_sources)
     cell.write(os.path.join(out, "vga_cell.gds"))
     top.write(os.path.join(out, "vga_cascade.gds"))
     print("vga_cell %.2f x %.2f um, vga_cascade %.2f x %.2f um" % (
