@@ -3,9 +3,10 @@ Design review
 
 Before design the plan was checked against the requirements alone, by working concrete cases
 through it, and every fault was kept with its failing case (DR1 to DR8). A second review of the
-plan added R1 to R3, and the first-cut simulations added F1 to F5. Each row names the
-test or run that covers it. A run marked *planned* belongs to the corner work and has not been
-made yet.
+plan added R1 to R3, and the first-cut simulations added F1 to F5. The first cut was then run at
+its corners and crossings and a review of the layout, model and logic plans added H1 and DR9 to
+DR13. The corner and layout work added F6 to F12. Each row names the test or run that covers
+it. DR12 and DR13 belong to the model and sequencer work, which has not been built.
 
 .. list-table::
    :header-rows: 1
@@ -23,21 +24,23 @@ made yet.
      - Chain gates biased by a diode replica at the sense common mode, fed from the
        constant-gm current, every chain device 1 um wide.
      - hpf at every corner (done, part of CI). One-element chain across the five corners (done in
-       the block bench, 0.66x to 1.46x of tt). Crossings *planned*.
+       the block bench, 0.66x to 1.46x of tt). hpf at the five crossings (done, ``make
+       crossings``, 187 kHz and 3.2 MHz at the closest).
    * - DR2
      - DCOC starts from a saturated low-pass, so the slow code stretches the acquisition.
      - serious
      - DCOC_ON follows EN through kit buffers, and a switch shorts DCP to DCN while it is low.
-     - Mode runs of the offset bench (done at tt, ``make modes``). ss_cold and the hot, low-R,
-       1.62 V crossings with the worst-sign seed *planned*.
+     - Mode runs of the offset bench (done at tt, ``make modes``). The same modes at ss_cold and
+       at ss, 85 C, 1.62 V with low R, with the worst sample of tt (done, recorded in
+       doc/runs.md). hold = 0 misses at ss_cold (F11).
    * - DR3
      - Constant-gm current spans 0.5x to 2x, which moves the knee and costs headroom at
        85 C with low R.
      - serious
      - Knee near 32 uA at tt. Stacks sized at typical load drop of 0.25 V.
-     - ac at every corner (done, part of CI). Operating-point table at tt, ss_cold, ss_hot and
-       ff_hot (done, ``make op``). ac at ff_hot with I_gc of 60, 100 and 150 uA and the
-       crossings *planned*.
+     - ac at every corner (done, part of CI). The op bench at the five corners (row headroom, part
+       of CI) and at the crossings (done, ``make crossings``). ac at ff_hot with I_gc of 60, 100
+       and 150 uA (done, 0.003 dB between 100 and 150 uA).
    * - DR4
      - Node X carries Gf and aux-pair current that the hand check left out.
      - serious
@@ -50,7 +53,7 @@ made yet.
      - The eye bench holds zero differential during the hold, starts PRBS7 at hand-over and
        reads 254 bits from hand-over + 100 ns.
      - eye at every corner, printing the jitter of each 127-bit half (done, part of CI). The run
-       with data during acquisition *planned*.
+       with data during acquisition has not been made.
    * - DR6
      - A 1 MOhm shunt across the I_gc source adds 0.4 to 1.4 uA at the 1 uA setting.
      - moderate
@@ -107,9 +110,8 @@ made yet.
      - Vds - Vdsat of the DCOC replica sink is 69 mV at ss_cold and -21 mV at ss_hot, and
        the out_buf tail keeps 82 mV at ss_hot.
      - moderate
-     - Open. The sink needs a longer device or a cascode-free lower Vdsat. The out_buf tail
-       needs a higher cell-3 common mode or its own bias.
-     - Operating-point table at ss_cold and ss_hot (done).
+     - Closed with H1 and DR10.
+     - Row headroom at the five corners (part of CI).
    * - F4
      - The out_buf CML gain is +3 dB rather than the planned +1 dB, so T0 and f_L run higher.
      - minor
@@ -121,3 +123,78 @@ made yet.
      - serious
      - Floor of about I_T/14 beside the I_gc mirror, so the gain at 1 uA is near -40 dB.
      - ac peaking at 1 uA at every corner (done).
+   * - H1
+     - At ss, 85 C, 1.62 V with low R the constant-gm current is 1.5 to 1.7 times typical, and
+       seven stack devices fall below zero margin (cell 1's G2 tail, the Gf tails, the out_buf
+       tail, gc_bias M2 and XPT, the DCOC replica sink).
+     - serious
+     - See DR10. The op bench prints the worst stack margin as a figure.
+     - Row headroom (project row) at the five corners, part of CI: 203 mV worst. op at the
+       crossings (done, ``make crossings``): 115 mV worst, at ss_hot_lowr.
+   * - DR9
+     - Once vga_cascade is drawn, stab_cell finds no vga_cell and the op table cannot name
+       renumbered devices.
+     - serious
+     - vga_cell is drawn as its own cell with FBP and FBN labelled, and both cells are listed
+       with their layouts. The op bench finds each transistor by its drain, gate and source
+       nets.
+     - stab_cell on the extracted vga_cell and op on the extracted cascade at every corner
+       (part of CI).
+   * - DR10
+     - Every VBN and VBF mirror runs at its diode's 12.5 uA/um, so widening one device moves
+       its current rather than its Vdsat.
+     - serious
+     - VBN and VBF diodes at 2.5 uA/um with every mirror five times wider. Signal tails at 3.3
+       uA/um. The replica sink runs at 0.25 uA/um from a diode of its own, and the replica and
+       chain share an n-well at VREP. gc_bias core at half its density.
+     - Row headroom (part of CI), hpf and ac at the crossings (done).
+   * - DR11
+     - The 1 uA gain rests on millivolts of VSS drop, which a C-only extraction hides.
+     - moderate
+     - Each cell's signal tails mirror a diode of their own, fed with a current from gc_bias.
+       The rail is met1, met2 and met4, taken at the middle of the cascade (F10).
+     - ``make rails`` at tt (done): the 1 uA gain moves 0.09 dB with wire resistance.
+   * - F6
+     - A single 3.75 um diode mirrored into 300 um tails gave 12 % more tail current, which
+       drove the dump current to zero at maximum gain.
+     - moderate
+     - Diode and tail fingers have one width (15 um).
+     - Operating-point table (done): tails of 935 and 941 uA for 20 times 47.9 uA at tt.
+   * - F7
+     - Fingers written with m share one mismatch draw in ngspice, so 80 tail fingers of a
+       3.75 um diode gave a DR7 spread of 9.6 % against 5 % before.
+     - moderate
+     - Diode and tail fingers of 15 um. The macro benches run on the extracted cascade, whose
+       fingers each draw their own mismatch.
+     - ``make dr7`` (done): 5.1 % at 1 uA.
+   * - F8
+     - The extracted cascade had 1.8 dB more gain than the schematic, because the drawn 1.25 um
+       Gf fingers weaken the feedback.
+     - minor
+     - The schematic carries the drawn finger widths. Gain and peaking are judged extracted.
+     - ac at every corner on the extracted cascade (part of CI).
+   * - F9
+     - Extracted wiring on X is 30.8 to 31.4 fF and on the inter-cell OUT nodes 31.0 to
+       32.3 fF, against a budget of 30 fF.
+     - minor
+     - Kept. Most of it is coupling inside the fingers. Bandwidth stays above 1.29 GHz.
+     - Extraction (part of CI), recorded in doc/runs.md.
+   * - F10
+     - With VSS labelled at one end of the cascade, the tails sat 9 to 13 mV and the dumps up
+       to 24 mV above the pin, and the 1 uA gain moved 0.57 dB with wire resistance.
+     - moderate
+     - met4 over the rail, taken at the middle, and ring sides widened to the cell edge.
+     - ``make rails`` (done): 0.09 dB.
+   * - F11
+     - With HOLD = 0 the loop hands over at 75 ns before it has acquired, and at ss_cold the
+       worst tt mismatch sample is 49 mV off 2 us after enable.
+     - moderate
+     - None in the circuit. HOLD of 10 or more at 100 MHz keeps 21.6 mV at ss_cold, which the
+       datasheet will state.
+     - Offset at ss_cold with HOLD = 0, 10, 20 and 40 (done, doc/runs.md).
+   * - F12
+     - The eye bench read the hand-over from SEG0 alone, so any FL but 0 failed the run.
+     - minor
+     - The hand-over is the last fall of SEG6, which every code below 7 drops. FL = 7 stops the
+       run with a message.
+     - eye at tt with FL = 6 (done, doc/runs.md).

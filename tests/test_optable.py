@@ -60,6 +60,12 @@ def test_every_transistor_is_found_with_its_nets():
     assert found[3] == ("xdut.xb.xm2", "pfet_01v8", "outp", "xdut.n1", "vdd")
 
 
+def test_a_rail_named_first_is_shown_as_the_source():
+    cells = optable.read_subcircuits(".subckt top VSS A\nX0 VSS A n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    found = list(optable.transistors(cells, "top", "xdut", ["0", "a"]))
+    assert found[0][2:] == ("xdut.n1", "a", "0")
+
+
 def device(drain, gate, source, path="xdut.x1.xm1"):
     return optable.Device(path, "nfet_01v8", drain, gate, source)
 

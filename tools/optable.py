@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/nelcellvga_core.sp", "spice/vga_cascade.sp"]
 KIT_FET = re.compile(r"sky130_fd_pr__([np]fet_01v8)$")
 MARGIN_MV = 100
+RAILS = ("0", "vdd")
 
 Device = namedtuple("Device", "path model drain gate source")
 
@@ -55,6 +56,9 @@ def transistors(cells, top, path, nets):
     for instance, nodes, target in items:
         if match := KIT_FET.match(target):
             drain, gate, source = (net(node) for node in nodes[:3])
+            # extraction may name either diffusion first; a rail is shown as the source
+            if drain in RAILS and source not in RAILS:
+                drain, source = source, drain
             yield Device(f"{path}.{instance}", match[1], drain, gate, source)
         elif target in cells:
             yield from transistors(cells, target, f"{path}.{instance}", [net(node) for node in nodes])

@@ -1,90 +1,187 @@
 # Recorded runs
 
-Runs that no sign-off row makes, kept with their results. Every figure here comes from the
-schematic, with I_gc = 100 uA unless stated. The corner and crossing runs that the design review
-marks as planned have not been made.
+Runs that no sign-off row makes, kept with their results. The three cells are drawn, so every
+run of the whole macro simulates the cascade as extracted with capacitance (`signoff extract`
+on build/layout/vga_cascade.gds) and the other blocks as schematics. A run that used the
+schematic cascade says so. I_gc is 100 uA unless stated.
 
-## Operating point (make op CORNER=...)
+## Operating point (make op CORNER=..., make crossings)
 
-`tools/optable.py` prints Vds - Vdsat of all 112 transistors of the analog core with the
-DC-offset loop closed and with DCOC_ON low. Chain devices, switches, MOS capacitors, start-up
-devices, the I_gc mirrors that the clamp drives into triode past the knee, and the tied-off aux
-pairs of cells 2 and 3 are listed but left out of the worst figure.
+`tools/optable.py` prints Vds - Vdsat of every transistor of the analog core with the DC-offset
+loop closed and with DCOC_ON low. Each transistor is found by its drain, gate and source nets,
+and drawn fingers on the same three nets make one row, with their worst margin. Chain devices,
+switches, MOS capacitors, shorted dummies, start-up devices and the I_gc mirrors that the clamp
+drives into triode past the knee are listed but left out of the worst figure. The figure is
+held by the project row headroom at the five corners.
 
-| corner | worst, DCOC on | worst, DCOC off | device |
-|---|---|---|---|
-| tt | 132 mV | 132 mV | DCOC replica sink (xdcoc.xmsink) |
-| ss_cold | 69 mV | 69 mV | DCOC replica sink |
-| ss_hot | -21 mV | -21 mV | DCOC replica sink; out_buf tail 82 mV |
-| ff_cold | 336 mV | 336 mV | |
-| ff_hot | 130 mV | 130 mV | DCOC replica sink |
+| corner | worst margin | drain of the worst device |
+|---|---|---|
+| tt | 359 mV | gc_bias clamp (XPT) |
+| ss_cold | 203 mV | gc_bias clamp |
+| ss_hot | 242 mV | cell 1 G1 tail |
+| ff_cold | 469 mV | gc_bias clamp |
+| ff_hot | 450 mV | gc_bias dump reference |
+| ss_cold_lowr | 144 mV | gc_bias clamp |
+| ss_hot_lowr | 115 mV | cell 1 G2 tail |
+| ff_hot_lowv_lowr | 194 mV | gc_bias clamp |
+| ff_hot_lowv_highr | 296 mV | gc_bias clamp |
+| ff_hot_highr | 443 mV | gc_bias dump reference |
 
 Every device has the same margin with the loop open and closed, since the aux tail stays on.
-At tt the tightest signal-path devices are the out_buf tail (345 mV) and the G1 tail of cell 1
-(371 mV). The misses at ss_cold and ss_hot are open items in `signoff/pending`.
+The crossing names are those of benches/crossings.toml (ss at -40 C and 85 C with low R and C
+at 1.62 V, ff at 85 C and 1.62 V with low and with high R and C, ff at 85 C and 1.98 V with
+high R and C).
 
-## Gain-control bias with mismatch (make dr7)
+## Crossings (make crossings)
 
-`benches/gc_bias_mismatch.sp`, 20 fixed seeds of the kit's tt_mm models, tt, 27 C. The tail
-is read against k I_gc after the floor, read at I_gc = 0 in each sample, is taken off.
+op, startup, stab_cell, hpf, ac and eye at the five crossings. Peaking is the worst of the five
+I_gc points. Power and eye_typ are held at tt alone, so their figures here are for the record.
 
-| I_gc | signal tail / (k I_gc) | dump current |
-|---|---|---|
-| 1 uA | 1.096 +/- 0.050 | 928 +/- 39 uA |
-| 3 uA | 1.077 +/- 0.045 | 863 +/- 40 uA |
-| 10 uA | 1.049 +/- 0.036 | 645 +/- 44 uA |
+| crossing | tstart | ms | fl_slow | fl_fast | gain | bandwidth | peaking | eye | jitter | power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_lowr | 0.045 us | 0.70 dB | 318 kHz | 5.26 MHz | 38.0 dB | 1778 MHz | 0.51 dB | 507 mV | 33.2 ps | 17.2 mW |
+| ss_hot_lowr | 0.140 us | 0.77 dB | 508 kHz | 7.66 MHz | 42.1 dB | 1816 MHz | 0.63 dB | 805 mV | 34.8 ps | 25.7 mW |
+| ff_hot_lowv_lowr | 0.112 us | 0.65 dB | 238 kHz | 3.95 MHz | 34.3 dB | 1841 MHz | 0.28 dB | 496 mV | 36.5 ps | 23.7 mW |
+| ff_hot_lowv_highr | 0.030 us | 0.62 dB | 187 kHz | 3.20 MHz | 34.1 dB | 1332 MHz | 0.28 dB | 460 mV | 48.3 ps | 14.7 mW |
+| ff_hot_highr | 0 us | 0.65 dB | 248 kHz | 4.17 MHz | 35.9 dB | 1451 MHz | 0.32 dB | 567 mV | 45.6 ps | 19.6 mW |
 
-The floor itself is 73.3 +/- 4.8 uA. No sample clips the tail to zero.
+Nothing misses at any crossing. The closest figures are fl_slow at 187 kHz and fl_fast at
+3.2 MHz (ff_hot_lowv_highr, where T0 is lowest) and the headroom at ss_hot_lowr.
 
-## DC-offset loop (stab_dcoc at every corner)
+DC-offset loop at the crossings (stab_dcoc, schematic cascade with the tails of the first
+re-size, before the diode and tail fingers took one width):
+
+| crossing | T0 | crossover | phase margin | correction range |
+|---|---|---|---|---|
+| ss_cold_lowr | 50.7 | 4.94 MHz | 90.1 deg | 91 mV |
+| ss_hot_lowr | 64.7 | 6.86 MHz | 89.5 deg | 121 mV |
+| ff_hot_lowv_lowr | 37.9 | 4.15 MHz | 90.8 deg | 121 mV |
+| ff_hot_lowv_highr | 34.8 | 3.05 MHz | 91.1 deg | 109 mV |
+| ff_hot_highr | 39.4 | 3.88 MHz | 90.8 deg | 105 mV |
+
+## DC-offset loop at the corners (stab_dcoc)
 
 T0 is read at 1 kHz with the loop broken at DCP/DCN at code 7. The correction range is the
-input offset, with the loop closed, at which the output-against-input slope reaches ten times its
-value at zero, where the aux pair runs out of tail. The offset limit is the input offset that
-leaves 30 mV at the output with no mismatch.
+input offset at which the output-against-input slope reaches ten times its value at zero,
+where the aux pair runs out of tail. The offset limit is the input offset that leaves 30 mV at
+the output with no mismatch.
 
 | corner | T0 | crossover | correction range | offset limit |
 |---|---|---|---|---|
-| tt | 56.1 | 5.27 MHz | 109 mV | 22.3 mV |
-| ss_cold | 58.4 | 4.13 MHz | 88 mV | 23.4 mV |
-| ss_hot | 80.7 | 5.73 MHz | 118 mV | 22.1 mV |
-| ff_cold | 68.3 | 7.88 MHz | 79 mV | 18.6 mV |
-| ff_hot | 48.7 | 5.71 MHz | 136 mV | 21.4 mV |
+| tt | 57.6 | 5.75 MHz | 95 mV | 20.6 mV |
+| ss_cold | 54.6 | 4.25 MHz | beyond the +/-150 mV sweep | 21.8 mV |
+| ss_hot | 82.4 | 6.94 MHz | 99 mV | 20.0 mV |
+| ff_cold | 69.8 | 8.33 MHz | 77 mV | 18.6 mV |
+| ff_hot | 42.3 | 5.21 MHz | 120 mV | 20.5 mV |
+
+## Gain at the knee (DR3)
+
+ac at ff_hot, where the knee of the gain law is highest:
+
+| I_gc | gain | bandwidth | peaking |
+|---|---|---|---|
+| 60 uA | 35.999 dB | 2007 MHz | 0.310 dB |
+| 100 uA | 36.040 dB | 2008 MHz | 0.311 dB |
+| 150 uA | 36.053 dB | 2008 MHz | 0.311 dB |
+
+100 and 150 uA lie 0.013 dB apart, inside the 0.1 dB that DR3 asks.
+
+## Rails of the extracted cascade (make rails, DR11)
+
+The rails bench at tt, on the cascade extracted with capacitance only and again with wire
+resistance (benches/rails.toml). The drop is the largest voltage on any piece of the cascade's
+VSS against its pin, which is taken at the middle of the rail.
+
+| extraction | gain at 100 uA | gain at 1 uA | VSS drop at 100 uA | VSS drop at 1 uA |
+|---|---|---|---|---|
+| capacitance | 38.544 dB | -33.276 dB | one node | one node |
+| resistance and capacitance | 37.815 dB | -33.368 dB | 5.2 mV | 15.6 mV |
+
+The 1 uA gain moves 0.09 dB, inside the 0.5 dB of DR11. With the first rail (met1 and met2
+only, pin at one end) it moved 0.57 dB, with 9 to 13 mV under the signal tails and up to 24 mV
+under the dumps. The largest drop now sits under the dump fingers at 1 uA, which carry most of
+the cell current at low gain and are voltage-biased, and it moves only the common mode. The
+maximum gain falls 0.73 dB with wire resistance, which is resistance in the signal path rather
+than the rail: with every VSS piece shorted it still falls 0.84 dB. The rows are held on the
+capacitance-only extraction, as the plan sets, with 6 dB of margin on gain_max.
+
+## Extracted wiring on the cell nodes
+
+From build/extracted/vga_cascade.spice and vga_cell.spice, the sum of every capacitor on the
+net. The budget is 30 fF a node.
+
+| node | cell 1 | cell 2 | cell 3 | lone vga_cell |
+|---|---|---|---|---|
+| xp | 31.4 fF | 31.4 fF | 31.4 fF | 31.4 fF |
+| xn | 30.8 fF | 30.8 fF | 30.8 fF | 30.8 fF |
+| OUTP | 32.3 fF | 32.3 fF | 24.8 fF | 21.7 fF |
+| OUTN | 31.0 fF | 31.0 fF | 23.5 fF | 20.4 fF |
+
+The X nodes and the inter-cell outputs exceed the budget by 0.8 to 2.3 fF. Most of it is
+coupling inside the drawn fingers, and the worst extracted bandwidth is still 1296 MHz. The
+cells are 32.0 x 159.7 um, and the cascade 107.5 x 164.2 um.
+
+## Gain-control bias with mismatch (make dr7)
+
+`benches/gc_bias_mismatch.sp`, 20 fixed seeds of the kit's tt_mm models, tt, 27 C, with a
+cell's diode and one signal tail. The tail is read against k I_gc after the floor, read at
+I_gc = 0 in each sample, is taken off.
+
+| I_gc | signal tail / (k I_gc) | dump current |
+|---|---|---|
+| 1 uA | 1.033 +/- 0.051 | 914 +/- 33 uA |
+| 3 uA | 1.015 +/- 0.047 | 852 +/- 34 uA |
+| 10 uA | 0.993 +/- 0.040 | 643 +/- 39 uA |
+
+The floor itself is 79.9 +/- 5.3 uA. No sample clips the tail to zero. The tail is written as 20
+fingers with m, which share one draw in ngspice, so the spread is that of a single finger.
 
 ## Mode runs of the offset bench (make modes)
 
 tt, no mismatch, 5 mV input offset, pin code 0, hold = 100 unless changed. EN rises at 50 ns
-and the offset is read 2 us later. A hand-over of -1 means the code was still 7 at the end of
-the 2.15 us run, and V(DCP,DCN) is then read at the end.
+and the offset is read 2 us later. "None" means the code was still 7 at the end of the 2.15 us
+run, and V(DCP,DCN) is then read at the end.
 
 | mode | hand-over | V(DCP,DCN) | offset at 2 us |
 |---|---|---|---|
-| normal | 1075 ns | 7.7 mV | 8.2 mV |
-| hold = 0 | 75 ns | 5.7 mV | 10.9 mV |
-| hold = 255 | none | 7.7 mV | 7.4 mV |
-| RST_N low for 20 ns at 1.25 us | none after the pulse | 7.7 mV | 7.5 mV |
-| EN low for 20 ns at 1.25 us | none after the pulse | 7.7 mV | 7.5 mV |
-| CLK never runs | none | 7.7 mV | 7.4 mV |
-| CLK stopped at 1.2 us, EN low for 20 ns at 1.25 us | none after the pulse | 7.7 mV | 7.5 mV |
+| hold = 0 | 75 ns | 6.2 mV | 11.0 mV |
+| hold = 255 | none | 8.3 mV | 7.9 mV |
+| RST_N low for 20 ns at 1.25 us | none after the pulse | 8.3 mV | 8.0 mV |
+| EN low for 20 ns at 1.25 us | none after the pulse | 8.3 mV | 8.0 mV |
+| CLK never runs | none | 8.3 mV | 7.9 mV |
+| CLK stopped at 1.2 us, EN low for 20 ns at 1.25 us | none after the pulse | 8.3 mV | 8.0 mV |
 
-With CLK stopped, the EN pulse still returns the sequencer to code 7, so the loop re-acquires
-at the fastest corner.
+## Mode runs with mismatch at ss_cold and the hot crossing (DR2)
+
+The worst of the 10 offset samples at tt is sample 10 (15.9 mV). signoff runs no single sample,
+so each mode ran with samples 1 to 9 (and the normal case with 1 to 10), and the worst of them
+is given.
+
+| mode | ss_cold | ss_hot_lowr |
+|---|---|---|
+| normal, samples 1 to 10 | 15.6 mV (sample 10) | 16.5 mV (sample 10) |
+| hold = 0 | 107.1 mV (sample 6), 2 of 9 over 30 mV | 18.4 mV |
+| hold = 10 | 21.3 mV | not run |
+| hold = 255 | 12.9 mV | not run |
+| RST_N low for 20 ns at 1.25 us | 13.0 mV | not run |
+| EN low for 20 ns at 1.25 us | 13.1 mV | not run |
+| CLK never runs | 12.9 mV | not run |
+
+With hold = 0 the loop hands over to code 0 at 75 ns, before it has acquired, and at ss_cold
+two samples are still outside 30 mV at 2 us. Ten clock cycles at code 7 are enough. The
+offset row itself runs with hold = 100.
+
+## Offset with mismatch at the other corners
+
+The project row offset_corners, 10 samples at each of ss_cold, ss_hot, ff_cold and ff_hot, runs
+in CI. Its worst figures are in the README.
+
+## Eye with another pin code
+
+The eye at tt with FL = 6: 601 mV and 68.9 ps, against 616 mV and 39.5 ps at FL = 0. The
+faster corner leaves more baseline wander in the window that starts 100 ns after hand-over.
 
 ## Eye with a mismatch sample (make eye-mismatch SEED=3)
 
-The tt eye deck with mismatch switched on and seed 3: eye 611 mV, jitter 37.0 ps (36.3 and
-37.0 ps in the two 127-bit halves), V(DCP,DCN) at hand-over 15.9 mV, 19.1 mW.
-
-## Eye at every corner (eye bench)
-
-The jitter of each 127-bit half of the window, and the input-referred noise from `.noise` that
-sizes the Gaussian source of the transient (an estimate, since devices are silent in a
-transient).
-
-| corner | first half | second half | noise at 100 MHz |
-|---|---|---|---|
-| tt | 33.7 ps | 27.4 ps | 5.7 nV/rtHz |
-| ss_cold | 36.5 ps | 30.0 ps | 5.5 nV/rtHz |
-| ss_hot | 38.2 ps | 31.0 ps | 6.1 nV/rtHz |
-| ff_cold | 23.0 ps | 20.0 ps | 4.7 nV/rtHz |
-| ff_hot | 28.3 ps | 21.3 ps | 5.8 nV/rtHz |
+The tt eye deck with mismatch switched on and seed 3: eye 618 mV, jitter 39.1 ps (39.1 and
+33.3 ps in the two 127-bit halves), V(DCP,DCN) at hand-over 6.7 mV, 18.7 mW.
