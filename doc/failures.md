@@ -80,9 +80,6 @@ constant-gm current through resistors 14 % low, and was the worst case for every
 - **Signal tails short of margin in cell 1.** Node X of cell 1 also carries the aux current,
   which left its G2 tail -23 mV. Tails at a third of the old density gave 66 mV, a 560 uA aux
   tail (was 600 uA) gives 109 mV.
-- **Signal tails 12 % hot.** A single 3.75 um diode against a 300 um tail mirrored 1.07 mA
-  for 0.97 mA, which pushed the dump current to zero at maximum gain. Each tail is now 80
-  fingers of the diode's own 3.75/0.5 um.
 - **DCOC replica sink in triode.** Its drain is the chain gate VG, only 0.16 to 0.23 V above
   VSS at ss, because long 1 um pfets have |Vtp| near 1.2 V. At the VBN density it had -148 mV,
   at the new 2.5 uA/um still -45 mV. The replica, chain and switches now share an n-well at
@@ -97,4 +94,30 @@ constant-gm current through resistors 14 % low, and was the worst case for every
   density, and their drain capacitance took the worst bandwidth from 1714 to 1464 MHz
   (ss_cold). It was kept, since the row asks for 500 MHz and the stretch row for 800 MHz.
 - **Lower T0.** The smaller aux tail and the mirrors' new operating points took T0 at tt from
-  56 to 49.5. The offset row still holds with 16.7 mV worst of 10 samples at tt.
+  56 to 49.5 on the schematic. The offset row still held with 16.7 mV worst of 10 samples at
+  tt, and the extracted cascade, with its higher gain, gives T0 = 57.6.
+- **Signal tails 12 % hot.** A single 3.75 um diode against a 300 um tail mirrored 1.07 mA
+  for 0.97 mA, which pushed the dump current to zero at maximum gain. Diode and tail fingers
+  now share one width of 15 um.
+- **Mismatch spread doubled in the schematic.** With the tails written as 80 fingers of
+  3.75 um and m = 80, the DR7 bench showed 9.6 % of tail spread at 1 uA against 5 % before,
+  because ngspice gives every copy of an m device one draw. The 15 um fingers bring it back to
+  5.1 %, and the drawn fingers each draw their own mismatch in the extracted cascade.
+
+## Layout and extraction
+
+- **Extracted gain 1.8 dB above the schematic (tt).** The drawn Gf fingers are 1.25 um wide,
+  and their narrow-width threshold weakens the feedback by about 1 dB, with the other fingers
+  giving 0.7 dB more. The schematic now carries the drawn finger widths.
+- **X nodes at 46 fF.** Source and drain contacts on the same met1 run loaded X. Sources are
+  now contacted in the lower half of each finger and drains in the upper half, which leaves
+  31 fF, still 1 to 2 fF over the 30 fF budget.
+- **VSS drop of 9 to 24 mV (tt, wire resistance).** The rail was met1 and met2 only, 6 um wide,
+  with its pin at the left end, and the ring sides that return the tail current were 0.6 um
+  wide. The 1 uA gain moved 0.57 dB. met4 now covers the rail, the pin sits at the middle and
+  the ring sides run to the cell edge over the source rows, which leaves 0.09 dB.
+
+## Benches
+
+- **Eye bench failed at every pin code but 0.** It timed the hand-over on SEG0, which stays low
+  for FL = 0 only. It now takes the last fall of SEG6.

@@ -171,10 +171,34 @@ With hold = 0 the loop hands over to code 0 at 75 ns, before it has acquired, an
 two samples are still outside 30 mV at 2 us. Ten clock cycles at code 7 are enough. The
 offset row itself runs with hold = 100.
 
-## Offset with mismatch at the other corners
+## Eye at every corner (eye bench in CI)
 
-The project row offset_corners, 10 samples at each of ss_cold, ss_hot, ff_cold and ff_hot, runs
-in CI. Its worst figures are in the README.
+The jitter of each 127-bit half of the window, and the input-referred noise from `.noise` that
+sizes the Gaussian source of the transient (an estimate, since devices are silent in a
+transient).
+
+| corner | eye | first half | second half | noise at 100 MHz | power |
+|---|---|---|---|---|---|
+| tt | 616 mV | 33.0 ps | 39.5 ps | 5.6 nV/rtHz | 19.0 mW |
+| ss_cold | 434 mV | 35.4 ps | 41.9 ps | 5.5 nV/rtHz | 11.1 mW |
+| ss_hot | 668 mV | 36.9 ps | 44.2 ps | 6.1 nV/rtHz | 15.8 mW |
+| ff_cold | 569 mV | 24.5 ps | 29.2 ps | 4.9 nV/rtHz | 21.8 mW |
+| ff_hot | 623 mV | 30.2 ps | 33.8 ps | 5.8 nV/rtHz | 31.7 mW |
+
+## Offset with mismatch at the other corners (offset_corners in CI)
+
+| corner | worst of 10 samples |
+|---|---|
+| ss_cold | 15.6 mV (sample 10) |
+| ss_hot | 16.6 mV (sample 10) |
+| ff_cold | 17.0 mV (sample 10) |
+| ff_hot | 15.9 mV (sample 10) |
+
+## CI time
+
+One whole `.ci/run` in a fresh clone with an empty HOME, on 8 cores, took 520 s: the tests,
+`signoff run` of both configurations with both planted faults, and the open items. The eye at
+five corners and the 50 offset samples are most of it.
 
 ## Eye with another pin code
 
