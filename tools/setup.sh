@@ -31,6 +31,14 @@ sys.exit(not os.path.exists(os.path.join(sysconfig.get_path('stdlib'), 'EXTERNAL
     fi
 fi
 
+# LAYOUT SCRIPT
+# The cascade is drawn by klayout.db in $PYTHON_EXE, or in python3 where that is unset.
+layout_python=${PYTHON_EXE:-python3}
+if ! "$layout_python" -c "import klayout.db" 2>/dev/null; then
+    echo "setup: installing klayout for $layout_python"
+    "$layout_python" -m pip install --quiet --disable-pip-version-check --root-user-action=ignore klayout
+fi
+
 # TOOLS THAT COME WITH THE MACHINE
 # ngspice with XSPICE and vlnggen, Verilator, signoff and the PDK are not Debian packages here.
 absent=()
