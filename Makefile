@@ -4,7 +4,7 @@ CONFIG := signoff/nelcellvga.toml
 CORNER ?= tt
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
-.PHONY: all cosim layout prbs test unit signoff eye eye-mismatch crossings op rails dr7 modes plots clean
+.PHONY: all cosim layout prbs test unit signoff setup eye eye-mismatch crossings op rails dr7 modes plots clean
 
 all: cosim layout
 
@@ -53,7 +53,6 @@ signoff: all
 
 # SET-UP
 # Installs the Debian and Python packages that are missing and checks for the other tools.
-.PHONY: setup
 setup:
 	@bash tools/setup.sh
 
@@ -86,7 +85,7 @@ CROSSING_BENCHES ?= op startup stab_cell hpf ac eye
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings -j $$(nproc)
 
-op:
+op: all
 	$(SIGNOFF_SIM) op --corner $(CORNER) --out build/op/$(CORNER)
 	cp build/op/$(CORNER)/spec/op/$(CORNER)/optable.md build/op/optable_$(CORNER).md
 
