@@ -4,8 +4,8 @@
 * The replica load copies the CML load drop, so the diode sits at the sense common mode
 * and the chain overdrive follows the constant-gm current instead of |Vtp|. Replica, chain
 * and switches share one n-well at VREP, which takes the body effect out of |Vtp| and lifts VG.
-XRrep VDD VREP VSS sky130_fd_pr__res_high_po w=1 l=25.8 $ 8.7 kohm, drop of a CML load at 22 uA
-XMrep VG VG VREP VREP sky130_fd_pr__pfet_01v8 w=1 l=2 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit width like the chain, overdrive near 0.15 V at 22 uA
+XRrep VDD VREP VSS sky130_fd_pr__res_high_po w=1 l=25.8 $ 8.7 kohm, drop of a CML load at 23.5 uA
+XMrep VG VG VREP VREP sky130_fd_pr__pfet_01v8 w=1 l=2 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit width like the chain, overdrive near 0.15 V at 23.5 uA
 XMdec VDD VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.2 pF, holds VG against chain coupling
 
 * REPLICA SINK

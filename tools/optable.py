@@ -142,7 +142,7 @@ def rows_by_nets(devices, table):
     rows = {}
     for device in devices:
         key = (device.drain, device.gate, device.source)
-        row = rows.setdefault(key, {"fingers": 0, "current": 0.0, "stack": False})
+        row = rows.setdefault(key, {"fingers": 0, "current": 0.0})
         row["fingers"] += 1
         row["current"] += abs(table["on"][device.path]["id"]) * 1e6
         for state in ("on", "off"):
