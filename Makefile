@@ -4,7 +4,8 @@ CONFIG := signoff/nelcellvga.toml
 CORNER ?= tt
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
-.PHONY: all cosim layout prbs test unit signoff setup eye eye-mismatch crossings op rails dr7 modes plots clean
+.PHONY: all cosim layout prbs test unit signoff setup eye eye-mismatch crossings op rails dr7 modes \
+	model seq flow eye-codes plots datasheet clean
 
 all: cosim layout
 
@@ -107,10 +108,39 @@ modes: all
 			--out build/modes/$$(echo $$mode | tr '=.+' '__-') | grep "^offset"; \
 	done
 
+# MODEL AND LOGIC
+# The model bench fits the model to the block benches and compares it with the transistors.
+model: all
+	$(SIGNOFF_SIM) model --corner $(CORNER) --out build/model/$(CORNER)
+
+seq:
+	bash tb/seq.sh
+
+flow:
+	bash flow/run.sh
+
+# DATASHEET
+# Eye and jitter against the FL code at tt and at ss_cold, the corner of the smallest eye.
+CODES := 0,1,2,3,4,5,6,7
+
+eye-codes: all
+	$(SIGNOFF_SIM) eye --corner tt,ss_cold --at fl=$(CODES) --out build/eye_codes -j $$(nproc)
+
+FIVE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
 plots: eye
 	$(SIGNOFF_SIM) ac --corner tt --out build/gain
 	python3 tools/plot.py gain build/gain/spec/ac doc/gain_tt.png
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/vga_cascade.gds doc/layout_cascade.png
+
+datasheet: plots
+	$(SIGNOFF_SIM) model --corner $(FIVE_CORNERS) --out build/model_all -j $$(nproc)
+	python3 tools/plot.py gain-igc build/model_all/spec/model doc/gain_igc.png
+	$(SIGNOFF_SIM) fl_codes --corner $(FIVE_CORNERS) --out build/fl_codes -j $$(nproc)
+	python3 tools/plot.py fl-codes build/fl_codes/spec/fl_codes doc/fl_codes.png
+	$(SIGNOFF_SIM) power_blocks --corner $(FIVE_CORNERS) --out build/power_blocks -j $$(nproc)
+	$(SIGNOFF_SIM) eye --corner ss_cold --out build/eye_worst
+	python3 tools/plot.py eye build/eye_worst/spec/eye/ss_cold/eye.txt doc/eye_ss_cold.png --corner ss_cold
 
 clean:
 	rm -rf build

@@ -40,7 +40,7 @@ echo "noise_sigma_uv = $&sigma_uv"
 alterparam voff=5m
 alterparam vnoise = $&sigma
 reset
-save vdd outp outn seg6 vdd#branch vigc#branch xdut.xcore.dcp xdut.xcore.dcn
+save vdd outp outn seg6 fl0 fl1 fl2 vdd#branch vigc#branch xdut.xcore.dcp xdut.xcore.dcn
 tran 5p 730n 0 10p
 let supply = v(vdd)[0]
 meas tran idd avg vdd#branch from=475n to=729n
@@ -52,26 +52,33 @@ echo "igc_ua = $&igc_ua"
 
 * HAND-OVER
 * Every code below 7 drops SEG6, so its last fall is the hand-over whatever FL is. With FL at 7
-* the pins never change, and the run stops rather than print a time that was not measured.
-* A failed measure keeps its old value, so each one starts from a value it cannot return.
+* the pins never change and no hand-over time is printed; with any other code a SEG6 that
+* never falls stops the run. A failed measure keeps its old value, so each one starts from a
+* value it cannot return.
 let half = supply / 2
+let fl_pins = (v(fl0)[0] gt half) + 2 * (v(fl1)[0] gt half) + 4 * (v(fl2)[0] gt half)
 let handover = -1
 meas tran handover when v(seg6)=half fall=last
 if handover < 0
-  echo "eye: SEG6 never falls, so there is no hand-over to time (FL at 7 or a stuck sequencer)"
-  quit 1
+  if fl_pins = 7
+    echo "eye: FL at 7, the loop keeps code 7 and there is no hand-over"
+  else
+    echo "eye: SEG6 never falls, so there is no hand-over to time (a stuck sequencer)"
+    quit 1
+  end
+else
+  let handover_ns = handover * 1e9
+  echo "handover_ns = $&handover_ns"
+  let dcoc_diff = v(xdut.xcore.dcp) - v(xdut.xcore.dcn)
+  let dcoc_hand = 1e3
+  meas tran dcoc_hand find dcoc_diff at=$&handover
+  if dcoc_hand > 999
+    echo "eye: V(DCP,DCN) could not be read at hand-over"
+    quit 1
+  end
+  let dcoc_hand_mv = dcoc_hand * 1e3
+  echo "dcoc_handover_mv = $&dcoc_hand_mv"
 end
-let handover_ns = handover * 1e9
-echo "handover_ns = $&handover_ns"
-let dcoc_diff = v(xdut.xcore.dcp) - v(xdut.xcore.dcn)
-let dcoc_hand = 1e3
-meas tran dcoc_hand find dcoc_diff at=$&handover
-if dcoc_hand > 999
-  echo "eye: V(DCP,DCN) could not be read at hand-over"
-  quit 1
-end
-let dcoc_hand_mv = dcoc_hand * 1e3
-echo "dcoc_handover_mv = $&dcoc_hand_mv"
 
 * EYE
 let vout = v(outp) - v(outn)

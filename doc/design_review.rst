@@ -5,8 +5,8 @@ Before design the plan was checked against the requirements alone, by working co
 through it, and every fault was kept with its failing case (DR1 to DR8). A second review of the
 plan added R1 to R3, and the first-cut simulations added F1 to F5. The first cut was then run at
 its corners and crossings and a review of the layout, model and logic plans added H1 and DR9 to
-DR13. The corner and layout work added F6 to F12. Each row names the test or run that covers
-it. DR12 and DR13 belong to the model and sequencer work, which has not been built.
+DR13. The corner and layout work added F6 to F12, and the model, sequencer bench and flow added
+F13 to F18. Each row names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +198,78 @@ it. DR12 and DR13 belong to the model and sequencer work, which has not been bui
      - The hand-over is the last fall of SEG6, which every code below 7 drops. FL = 7 stops the
        run with a message.
      - eye at tt with FL = 6 (done, doc/runs.md).
+   * - DR12
+     - The model's high-pass and roll-off hold at maximum gain alone. With T0 fixed at its
+       maximum-gain value, code 7 sits at 5 MHz at 1 uA where the circuit is near 90 kHz, and
+       three real poles at the cell's own f_c give 0.51 f_c for the cascade.
+     - moderate
+     - T0 is the product of the model's own gain chain at each I_gc (aux pair, cells 2 and 3,
+       CML to the sense nodes), and each pole sits at 1.39 f_c.
+     - model bench at the five corners (part of CI): T0 0.062 to 0.080 at 1 uA and 44 to 86 at
+       100 uA. For the record, f_L within 1.5 % of the transistors at 1 uA and within 3 % at
+       code 0 and 100 uA. Code 7 at 100 uA reads 5 to 11 % high and the bandwidth 8 to 42 %
+       high (F13).
+   * - DR13
+     - The plan's hand-over timing is not the RTL's: the pin code applies on edge hold + 3
+       after EN, or one later when EN lands in the first flop's setup window.
+     - moderate
+     - The latency is stated in the plan and the datasheet. The seq bench requires code 7
+       through edge hold + 2 and the pin code by edge hold + 4, with EN 5 ns and 1 ps before
+       an edge, for hold = 0, 30 and 255 (F16 adds the exact edge).
+     - seq bench (part of CI): 37 checks, no failure. fault_logic, which takes the release
+       from the first synchroniser flop, fails 15 of them.
+   * - F13
+     - The model's bandwidth is 8 to 42 % above the transistors'. Three real poles at 1.39 f_c
+       match three maximally flat cells only, and the fit puts A0 beta between 0.25 and 1.3
+       at 100 uA over the corners. The out_buf pole and the cascade's own wiring (F9) are
+       outside the cell fit.
+     - minor
+     - Kept, since the plan fixes the 1.39 placement and no row reads the model's bandwidth.
+       The datasheet gives the transistor bandwidth and names the model's as an upper bound.
+     - model bench at the five corners (part of CI), figures bw_1u and bw_100u.
+   * - F14
+     - The first model missed 1 dB at ss_hot (0.97 dB at 30 uA and 0.9 dB at 1 uA). It used the
+       hard clamp of the tail law and one gain law for all three cells. Cell 1 is 0.3 to 0.5 dB
+       below cells 2 and 3 because the aux pair loads its X node, and the signal-tail mirror
+       compresses about 2 % before the clamp.
+     - moderate
+     - Cell 1 has H = rho A0^2 / (1 + rho A0 beta) with rho = R_X / R_L fitted from the block
+       bench (0.93 to 1.01). The tail line is fitted, with 1/I weights, through the points
+       below 0.9 I_T, and the knee is a p-norm whose order and clamp are fitted above it.
+     - model bench at the five corners (part of CI): 0.49 dB worst, ff_cold at 1 uA.
+   * - F15
+     - At 1 uA, T0 is near 0.07, so the response steps by 0.6 dB around the offset loop and has
+       no -3 dB point. A corner read from -3 dB fails, and one read from the distance to the
+       20 MHz value picks up the phase of the upper poles.
+     - minor
+     - The record reads the closed-loop pole from the phase lead: the phase peaks at
+       sqrt(w_z w_p), and |H(20 MHz)| / |H(0)| gives w_p / w_z.
+     - model bench (part of CI), figures fl_1u_code0 and fl_1u_code7.
+   * - F16
+     - The DR13 window alone passes a counter one edge late, because edge hold + 4 is inside
+       it.
+     - moderate
+     - With EN mid-cycle, clear of any setup window, the seq bench also requires the pin code
+       right after edge hold + 3 and not before.
+     - seq bench (part of CI). By hand, on copies: the code register one edge late fails 6
+       checks, the count started at 255 fails 8, the count started at 1 fails 15 and EN
+       left out of the clear fails 23.
+   * - F17
+     - With the sense nodes crossed (fault_circuit_model) the loop is positive, yet at 30 and
+       100 uA the operating point sits on the loop's unstable balance, so .ac reads a normal
+       gain there. Only at 10 uA, where the op settles on a latched state, does the gain drop
+       (41.6 dB below the model at tt).
+     - minor
+     - None needed for the fault, which the model bench catches at every corner through the
+       10 uA point. A symmetric .op cannot show a positive DC loop, so a bench aimed at the
+       loop's sign reads stab_dcoc's phase rather than a gain.
+     - fault_circuit_model in ``signoff run`` (part of CI).
+   * - F18
+     - The flow repairs hold against HOLD_SLACK_MARGIN without the 5 % derate, so the slow
+       corner's hold slack after derating is 0.094 ns against a margin of 0.1 ns. The kit's
+       Liberty files are at 1.60 V and 1.95 V where the corners are 1.62 V and 1.98 V.
+     - minor
+     - Kept, since every slack is positive. The slow Liberty at 1.60 V is pessimistic for
+       setup. The fast one at 1.95 V is a little slower than the 1.98 V corner, so the fast
+       hold slack is slightly optimistic.
+     - flow bench (part of CI): setup 5.26 and 7.05 ns, hold 0.094 and 0.159 ns, no violation.

@@ -6,6 +6,8 @@ packages=()
 for tool in make g++ patch python3; do
     command -v "$tool" >/dev/null || packages+=("$tool")
 done
+# Icarus runs the real-number model and the reset test
+command -v iverilog >/dev/null && command -v vvp >/dev/null || packages+=(iverilog)
 if [ ${#packages[@]} -gt 0 ]; then
     echo "setup: installing ${packages[*]}"
     apt-get update -qq
@@ -40,12 +42,14 @@ if ! "$layout_python" -c "import klayout.db" 2>/dev/null; then
 fi
 
 # TOOLS THAT COME WITH THE MACHINE
-# ngspice with XSPICE and vlnggen, Verilator, signoff and the PDK are not Debian packages here.
+# ngspice with XSPICE and vlnggen, Verilator, Yosys with slang, OpenROAD and its flow, signoff
+# and the PDK are not Debian packages here.
 absent=()
-for tool in ngspice verilator signoff; do
+for tool in ngspice verilator yosys openroad signoff; do
     command -v "$tool" >/dev/null || absent+=("$tool")
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || absent+=("sky130A under \$PDK_ROOT")
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || absent+=("OpenROAD-flow-scripts under \$FLOW_HOME")
 if [ ${#absent[@]} -gt 0 ]; then
     echo "setup: not installed, and not installable from a registry: ${absent[*]}" >&2
     exit 1

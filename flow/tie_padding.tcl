@@ -1,0 +1,3 @@
+# A conb_1 next to some cells breaks npc.2 in the final GDS. One site of
+# padding on each side keeps its neighbours away at every legalisation.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

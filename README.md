@@ -53,6 +53,14 @@ below says which part is drawn.
 | cell_stability | stab_cell.ms_db | <= 3.5 dB | 0.74 dB | ss_hot | vga_cell extracted |
 | dcoc_stability | stab_dcoc.pm_deg | >= 60 deg | 89.1 deg | ss_hot | cascade extracted |
 | startup | startup.tstart_us | <= 5 us | 0.10 us | ss_cold | schematic (gc_bias) |
+| model_gain | model.gain_err_db | <= 1 dB | 0.49 dB | ff_cold | model against cascade extracted |
+| seq_bench | seq.failures | 0 | 0 of 37 checks | tt | model with the RTL, Verilator |
+| seq_reset | seq.reset_unknown | 0 | 0 | tt | RTL, Icarus |
+| flow_violations | flow.violations | 0 | 0 | | OpenROAD flow of dcoc_seq |
+| flow_setup_slow | flow.setup_slack_slow_ns | >= 0 ns | 5.26 ns | ss, 100 C | OpenROAD flow of dcoc_seq |
+| flow_hold_slow | flow.hold_slack_slow_ns | >= 0 ns | 0.094 ns | ss, 100 C | OpenROAD flow of dcoc_seq |
+| flow_setup_fast | flow.setup_slack_fast_ns | >= 0 ns | 7.05 ns | ff, -40 C | OpenROAD flow of dcoc_seq |
+| flow_hold_fast | flow.hold_slack_fast_ns | >= 0 ns | 0.159 ns | ff, -40 C | OpenROAD flow of dcoc_seq |
 | headroom (project) | op.margin_mv | >= 100 mV | 203 mV | ss_cold | cascade extracted |
 | offset_corners (project) | offset.offset_mv | <= 30 mV | 17.0 mV | ff_cold, 10 samples | cascade extracted |
 | cascade_bandwidth (project) | cascade_bw.bw_mhz | >= 550 MHz | 1259 MHz | ss_cold | cascade extracted, `signoff run signoff/vga_cascade.toml` |
@@ -60,16 +68,23 @@ below says which part is drawn.
 | noise_stretch | noise.vn_nv | <= 3 nV/rtHz (stretch) | 6.1 nV/rtHz, missed | ss_hot | cascade extracted, .noise |
 
 vga_cascade.toml ends in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic, an LVS
-match for vga_cell and vga_cascade, and its own row at the five corners. The planted faults of
-the circuit (a dead start-up) and the layout (an open diode via) are both caught. At the five
-crossings of the specification's ranges every row and the headroom budget are met (`make
-crossings`, doc/runs.md). The model, the sequencer's own bench and its OpenROAD flow are not
-built yet. Their rows, and every other open item, are listed in `signoff/pending`.
+match for vga_cell and vga_cascade, and its own row at the five corners. All four planted faults
+are caught: a dead start-up (fault_circuit), an open diode via (fault_layout), the sense nodes
+of the offset loop crossed in the core (fault_circuit_model, caught by the model bench) and a
+sequencer that leaves code 7 one edge early (fault_logic). At the five crossings of the
+specification's ranges every row and the headroom budget are met (`make crossings`,
+doc/runs.md). `signoff/pending` is empty.
 
-The eye at tt, the gain curves and the layout are in `doc/eye_tt.png`, `doc/gain_tt.png` and
-`doc/layout_cascade.png` (made by `make plots`, the eye and the gain curves with the extracted cascade). Each eye run adds input-referred noise as a seeded Gaussian source
-sized from a `.noise` run of the same deck, because devices are silent in a transient. That
-noise figure is an estimate and is labelled so.
+The datasheet is `doc/datasheet.md`, with the pins, the electrical table, power by block, the
+sequencer's timing, eye and jitter against the FL code, and its plots (`make datasheet`). Each
+eye run adds input-referred noise as a seeded Gaussian source sized from a `.noise` run of the
+same deck, because devices are silent in a transient. That noise figure is an estimate and is
+labelled so.
+
+The model bench fits the real-number model (model/) to block runs of gc_bias, vga_cell,
+out_buf and dcoc_lpf at I_gc points other than the five where it compares the model's gain
+with the macro on transistors, so the agreement is a test. The sequencer's testbench runs
+around the model, so it checks the RTL that the model shares with the hardware.
 
 ## Running it
 
@@ -87,7 +102,8 @@ specification's limits and builds nothing. Only a run whose last line is `SIGNOF
 signed off. While `signoff/pending` holds a row, the run ends in `SIGNOFF OPEN` at best.
 
 Both commands first run `tools/setup.sh`, which installs the Debian and Python packages that
-are missing and stops if ngspice, Verilator, signoff or the PDK is absent.
+are missing (Icarus Verilog among them) and stops if ngspice, Verilator, Yosys, OpenROAD with
+its flow scripts, signoff or the PDK is absent.
 
 Other targets: `make layout` (the GDS of vga_cell and vga_cascade in build/layout), `make op
 CORNER=ss_cold` (Vds - Vdsat of every transistor with the DCOC on and off), `make crossings`
@@ -95,7 +111,10 @@ CORNER=ss_cold` (Vds - Vdsat of every transistor with the DCOC on and off), `mak
 cascade extracted with wire resistance against capacitance only), `make modes` (offset bench
 with an RST_N pulse, an EN pulse, hold = 0 and 255, and CLK stopped), `make dr7` (gain-control
 bias with mismatch at 1, 3 and 10 uA) and `make eye-mismatch SEED=N` (the tt eye with one
-mismatch sample). Their results are kept in `doc/runs.md`.
+mismatch sample). Their results are kept in `doc/runs.md`. `make model CORNER=ss_hot`, `make
+seq` and `make flow` run the model bench at one corner, the sequencer's testbenches and its
+OpenROAD flow. `make eye-codes` runs the eye at every FL code at tt and ss_cold, and `make
+datasheet` remakes every plot of the datasheet.
 
 ## Pins
 
@@ -109,7 +128,7 @@ mismatch sample). Their results are kept in `doc/runs.md`.
 | RST_N | input | asynchronous reset, active low |
 | EN | input | closes the DC-offset loop; low clears the sequencer |
 | FL[2:0] | input | DC-offset corner code after hand-over, 0 slowest, 7 fastest |
-| HOLD[7:0] | input | clock cycles at code 7 after EN rises, 10 or more to meet the offset at 2 us |
+| HOLD[7:0] | input | clock cycles at code 7 after EN rises, 10 or more to meet the offset at 2 us; FL applies from clock edge HOLD + 3 after EN (HOLD + 4 when EN meets the setup window) |
 
 ## Blocks
 
@@ -144,16 +163,21 @@ whose own row holds the bandwidth of the cascade alone. The plot is `doc/layout_
 | spice/ | one subcircuit a block: gc_bias, vga_cell, vga_cascade, dcoc_lpf, out_buf, the core and the macro top |
 | layout/ | the klayout.db script that draws vga_cell and vga_cascade, and the layout plot |
 | rtl/ | dcoc_seq and its d_cosim wrapper |
+| model/ | the real-number model of the macro and the testbench that the model bench drives |
+| tb/ | the sequencer's self-checking testbench (Verilator), its reset test (Icarus) and their runner |
+| flow/ | the OpenROAD flow of dcoc_seq on sky130hd: configuration, constraints and timing script |
 | benches/ | ngspice decks, one for each bench, and the configurations of the recorded crossing and rail runs |
 | signoff/ | nelcellvga.toml (the macro, kind models), vga_cascade.toml (the drawn cells, kind analog), the locked limits and the open items |
-| tools/ | eye measurement, PRBS7 generator, operating-point table, rail drop, plots, set-up |
+| tools/ | eye measurement, PRBS7 generator, operating-point table, rail drop, model bench, plots, set-up |
 | tests/ | tests of the measurements; test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table, design failures, recorded runs, plots |
+| doc/ | datasheet, design review table, design failures, recorded runs, plots |
 
 ## Tools
 
-ngspice 45 with XSPICE and its vlnggen script, Verilator, Python 3 with NumPy, pytest and
-Matplotlib, the klayout Python module (`$PYTHON_EXE`, or python3 when it is unset), signoff
-(which runs KLayout, Magic and netgen for DRC, LVS and extraction), and the SKY130A PDK under
-`$PDK_ROOT`. `tools/setup.sh` installs the Debian and Python packages and checks that the
-others are present.
+ngspice 45 with XSPICE and its vlnggen script, Verilator (the sequencer's testbench and the
+d_cosim library), Icarus Verilog (the model bench and the reset test), Yosys with its built-in
+slang front end and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the flow of
+dcoc_seq), Python 3 with NumPy, pytest and Matplotlib, the klayout Python module
+(`$PYTHON_EXE`, or python3 when it is unset), signoff (which runs KLayout, Magic and netgen for
+DRC, LVS and extraction), and the SKY130A PDK under `$PDK_ROOT`. `tools/setup.sh` installs the
+Debian and Python packages and checks that the others are present.

@@ -121,3 +121,23 @@ constant-gm current through resistors 14 % low, and was the worst case for every
 
 - **Eye bench failed at every pin code but 0.** It timed the hand-over on SEG0, which stays low
   for FL = 0 only. It now takes the last fall of SEG6.
+- **Eye bench stopped at FL = 7.** With code 7 kept after hand-over, SEG6 never falls and the
+  run ended without a figure, so the FL table had no last row. At FL = 7 the bench now prints
+  no hand-over time and reads the eye as at any other code. Any other code with SEG6 stuck
+  still stops the run.
+
+## Model
+
+- **Gain error of 0.97 dB at ss_hot.** The first fit used the hard clamp of the tail law and
+  the gain of cell 2 for all three cells. Cell 1 is 0.3 to 0.5 dB lower, because the aux pair
+  loads its X node, and the tail mirror compresses by about 2 % ahead of the clamp. Cell 1 now
+  has its own ratio rho = R_X / R_L, the line is fitted with 1/I weights below 0.9 I_T, and a
+  fitted p-norm rounds the knee, which leaves 0.49 dB worst (ff_cold, 1 uA).
+- **Model gain constant over I_gc in Icarus.** The gain chain sat in an `always @*` block, which
+  Icarus did not wake when the real input igc changed. The chain is now a task called at every
+  analog step.
+- **Parameter file unread in Icarus.** A `case` on a string key stopped vvp with an operand
+  width error on every line, and the model kept its built-in values. The keys are now compared
+  in an if-else chain, which both Icarus and Verilator read.
+- **f_L at 1 uA unmeasurable.** With T0 near 0.07 the response has no -3 dB point. The corner
+  is read from the phase lead of the offset loop instead.

@@ -209,3 +209,101 @@ faster corner leaves more baseline wander in the window that starts 100 ns after
 
 The tt eye deck with mismatch switched on and seed 3: eye 618 mV, jitter 39.1 ps (39.1 and
 33.3 ps in the two 127-bit halves), V(DCP,DCN) at hand-over 6.7 mV, 18.7 mW.
+
+## Real-number model against the transistors (model bench in CI, make datasheet)
+
+The model bench fits the model to block runs at I_gc = 0.5, 2, 5, 15, 20, 25, 35, 40, 50 and
+200 uA (gc_bias, three extracted vga_cell and out_buf in signal order with the offset loop
+open, and dcoc_lpf driven with a test current), then compares the model's gain at 20 MHz with
+the macro on transistors (cascade extracted, loop closed at code 0) at 1, 3, 10, 30 and
+100 uA. Each cell gives the transistor gain in dB and the model's difference from it.
+
+| corner | 1 uA | 3 uA | 10 uA | 30 uA | 100 uA | gain_err_db |
+|---|---|---|---|---|---|---|
+| tt | -33.3 / +0.28 | -16.9 / +0.04 | 10.4 / -0.17 | 37.3 / -0.07 | 38.5 / -0.02 | 0.28 dB |
+| ss_cold | -34.8 / +0.16 | -14.6 / +0.08 | 16.7 / -0.15 | 37.4 / +0.08 | 37.5 / -0.02 | 0.16 dB |
+| ss_hot | -34.8 / +0.20 | -16.6 / -0.06 | 13.4 / -0.28 | 41.2 / -0.43 | 41.9 / -0.01 | 0.43 dB |
+| ff_cold | -33.3 / +0.49 | -17.0 / +0.39 | 11.4 / -0.00 | 39.7 / -0.06 | 41.1 / -0.06 | 0.49 dB |
+| ff_hot | -33.4 / +0.48 | -20.7 / +0.16 | 2.6 / -0.16 | 27.2 / -0.14 | 36.0 / +0.07 | 0.48 dB |
+
+For the record (DR12), the closed-loop pole of the offset loop and the bandwidth at 1 and
+100 uA, transistors / model. The pole is read from the phase lead (F15), so at 100 uA and
+code 0 it sits 10 % above the -3 dB corner of the hpf and fl_codes benches.
+
+| corner | T0 at 1 uA | T0 at 100 uA | 1 uA code 0 (kHz) | 1 uA code 7 (kHz) | 100 uA code 0 (kHz) | 100 uA code 7 (kHz) | BW 1 uA (MHz) | BW 100 uA (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.076 | 60.8 | 6.53 / 6.46 | 106.7 / 107.0 | 366 / 371 | 5779 / 6151 | 1095 / 1349 | 1608 / 2035 |
+| ss_cold | 0.062 | 58.0 | 5.04 / 4.98 | 82.4 / 82.5 | 271 / 277 | 4325 / 4582 | 918 / 1306 | 1296 / 1554 |
+| ss_hot | 0.068 | 85.5 | 5.54 / 5.50 | 89.1 / 89.7 | 452 / 445 | 6923 / 7270 | 886 / 1067 | 1341 / 1718 |
+| ff_cold | 0.073 | 75.4 | 7.68 / 7.58 | 127.7 / 127.5 | 526 / 540 | 8193 / 9080 | 1396 / 1772 | 2081 / 2521 |
+| ff_hot | 0.080 | 44.3 | 8.09 / 8.04 | 131.5 / 132.5 | 333 / 337 | 5276 / 5552 | 1347 / 1450 | 2010 / 2815 |
+
+T0 is the model's own product of the aux pair, cells 2 and 3 and the CML gain to the sense
+nodes (stab_dcoc reads 57.6 at tt on the transistors). The model's bandwidth is 8 to 42 % high
+(F13).
+
+## Sequencer (seq bench in CI, make seq)
+
+tb/dcoc_seq_tb.sv runs 37 checks around the model in Verilator (reset, hand-over for hold =
+0, 30 and 255 with EN 5 ns and 1 ps before an edge, a pin-code change through all eight codes,
+EN pulses between edges, EN with CLK stopped, RST_N while running, and the offset decay at
+pin codes 2 and 5). No check fails. The decay fits 840 kHz and 2845 kHz against the model's
+own 839.6 kHz and 2841 kHz (model with its typical values, 100 uA). The Icarus reset test
+finds no unknown bit of seg_on in six cases (clock held, running or undriven, EN low or high).
+fault_logic (release from the first synchroniser flop) fails 15 checks.
+
+## OpenROAD flow of dcoc_seq (flow bench in CI, make flow)
+
+Stock OpenROAD-flow-scripts on sky130hd, 60 x 60 um die at 46 % use, 10 ns clock, CORNERS
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), hold margin 0.1 ns, then OpenSTA one
+corner at a time on 6_final.v and 6_final.spef with a 5 % derate. About 70 s on two cores.
+
+| figure | value |
+|---|---|
+| violations (route DRC, antenna, slew, capacitance, fanout) | 0 |
+| setup slack, slow | 5.26 ns |
+| hold slack, slow | 0.094 ns |
+| setup slack, fast | 7.05 ns |
+| hold slack, fast | 0.159 ns |
+
+## Lower corner at every code (fl_codes, make datasheet)
+
+The -3 dB lower corner at 100 uA, in kHz, with the extracted cascade.
+
+| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 334 | 512 | 781 | 1176 | 1770 | 2693 | 4142 | 5488 |
+| ss_cold | 246 | 377 | 573 | 858 | 1277 | 1924 | 3003 | 4209 |
+| ss_hot | 397 | 610 | 926 | 1388 | 2078 | 3163 | 4968 | 6432 |
+| ff_cold | 472 | 737 | 1134 | 1713 | 2576 | 3897 | 5868 | 7368 |
+| ff_hot | 313 | 481 | 729 | 1099 | 1663 | 2535 | 3826 | 5049 |
+
+## Supply current by block (power_blocks, make datasheet)
+
+Operating point at 100 uA with the offset loop closed at code 0, currents in mA. The logic
+draws no static current. The last column is the output common mode.
+
+| corner | gc_bias | vga_cascade | out_buf | dcoc_lpf | total | power | output CM |
+|---|---|---|---|---|---|---|---|
+| tt | 0.47 | 6.80 | 3.23 | 0.069 | 10.56 | 19.0 mW | 0.71 V |
+| ss_cold | 0.31 | 4.44 | 2.04 | 0.043 | 6.83 | 11.1 mW | 0.56 V |
+| ss_hot | 0.44 | 6.25 | 2.99 | 0.063 | 9.74 | 15.8 mW | 0.51 V |
+| ff_cold | 0.47 | 7.11 | 3.35 | 0.071 | 11.00 | 21.8 mW | 0.95 V |
+| ff_hot | 0.69 | 10.24 | 4.96 | 0.105 | 15.99 | 31.7 mW | 0.84 V |
+
+## Eye against the FL code (make eye-codes)
+
+The eye bench at every FL code at tt and ss_cold (the corner of the smallest eye), 100 uA, HOLD =
+30, 5 mV input offset, noise sized from `.noise`. At FL = 7 the code never changes, so no
+hand-over time is printed and the eye is read from the same 475 ns as at the other codes.
+
+| FL | tt eye | tt jitter | ss_cold eye | ss_cold jitter |
+|---|---|---|---|---|
+| 0 | 616 mV | 39.5 ps | 434 mV | 41.9 ps |
+| 1 | 616 mV | 41.3 ps | 434 mV | 44.0 ps |
+| 2 | 615 mV | 43.5 ps | 433 mV | 46.8 ps |
+| 3 | 614 mV | 46.2 ps | 433 mV | 50.6 ps |
+| 4 | 612 mV | 50.0 ps | 432 mV | 55.8 ps |
+| 5 | 608 mV | 58.4 ps | 431 mV | 62.9 ps |
+| 6 | 601 mV | 68.9 ps | 429 mV | 72.0 ps |
+| 7 | 582 mV | 79.8 ps | 423 mV | 88.4 ps |
