@@ -3,7 +3,7 @@
 nelcellvga is a 1 Gb/s inductorless variable-gain post-amplifier with tunable DC-offset
 cancellation, delivered as a SKY130 hard macro. It takes the differential output of an optical
 receiver's transimpedance amplifier and drives the input of a clock and data recovery circuit.
-The gain is set by a current sunk into IGC over 69 dB, from about -34 dB at 1 uA to 36 to
+The gain is set by a current sunk into IGC over 69 dB or more, from about -34 dB at 1 uA to 36 to
 42 dB at 100 uA. A DC-offset loop with a 3-bit lower-corner code removes the offset of the
 TIA and of the amplifier itself, and a small sequencer runs the loop fast while it acquires
 and then hands over to the chosen code.
