@@ -196,9 +196,11 @@ transient).
 
 ## CI time
 
-One whole `.ci/run` in a fresh clone with an empty HOME, on 8 cores, took 520 s: the tests,
-`signoff run` of both configurations with both planted faults, and the open items. The eye at
-five corners and the 50 offset samples are most of it.
+One whole `.ci/run` in a fresh clone with an empty HOME, on 8 cores, took 784 s: the tests,
+`signoff run` of both configurations with all four planted faults, and the empty list of open
+items. The spec rows of nelcellvga took 629 s and its faults 126 s. The eye at five corners,
+the 50 offset samples and the model bench (about 70 s a corner) are most of it, and the flow
+takes about 70 s on two cores.
 
 ## Eye with another pin code
 
