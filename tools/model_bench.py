@@ -49,12 +49,17 @@ CSN inn 0 100f
 """
 
 
+def segment_pins():
+    """SEGN0..SEGN6 for the thermometer code {code}, each through 1 kOhm as from a kit inverter."""
+    return "\n".join(f"VSEG{i} segr{i} 0 {{vdd*(code <= {i})}}\nRSEG{i} segr{i} segn{i} 1k" for i in range(7))
+
+
 def chain_deck(header, netlist):
     """gc_bias, three vga_cell and out_buf in signal order, DC-offset loop open."""
     lines = []
     for index, point in enumerate(FIT_POINTS_UA):
         lines += [f"alterparam igc={point}u", "alterparam ain=1", "alterparam adc=0", "reset", "op",
-                  f"let isig = i(va1)*1e6",
+                  "let isig = i(va1)*1e6",
                   f"echo \"isig_{index} = $&isig\"",
                   "let scm = (v(snsp)+v(snsn))/2",
                   f"echo \"sense_cm_{index} = $&scm\"",
@@ -131,7 +136,6 @@ def lpf_deck(header, netlist, sense_cm):
                       "let c = 1/(2*pi*1e7*zhigh)",
                       "echo \"c = $&c\""]
     control = "\n".join(lines)
-    segments = "\n".join(f"VSEG{i} segr{i} 0 {{vdd*(code <= {i})}}\nRSEG{i} segr{i} segn{i} 1k" for i in range(7))
     return f"""* model parameters: DC-offset low-pass
 .include {header}
 .include {netlist}
@@ -148,7 +152,7 @@ RSP scm snsp {SENSE_LOAD_OHM}
 RSN scm snsn {SENSE_LOAD_OHM}
 
 * CODE AND ENABLE
-{segments}
+{segment_pins()}
 VEN enr 0 {{vdd}}
 REN enr dcoc_on 1k
 Xdcoc vdd 0 snsp snsn dcp dcn segn0 segn1 segn2 segn3 segn4 segn5 segn6 dcoc_on vbn dcoc_lpf
@@ -171,14 +175,13 @@ def macro_deck(header, netlist, levels):
     """The analog core on transistors, DC-offset loop closed, as the ac bench drives it."""
     lines = []
     for point in COMPARE_POINTS_UA:
-        name = f"{point}u".replace(".", "p")
         lines += [f"alterparam igc={point}u", "alterparam code=0", "reset", "op",
                   "let igc_ua = i(vigc)*1e6",
-                  f"echo \"igc_{name} = $&igc_ua\"",
+                  f"echo \"igc_{point}u = $&igc_ua\"",
                   f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
                   "let g = db((v(outp)-v(outn))/(v(inp)-v(inn)))",
-                  f"let gain_{name} = mean(g)",
-                  f"echo \"gain_{name} = $&gain_{name}\""]
+                  f"let gain_{point}u = mean(g)",
+                  f"echo \"gain_{point}u = $&gain_{point}u\""]
     for point in RECORD_POINTS_UA:
         for code in (0, 7):
             lines += [f"alterparam igc={point}u", f"alterparam code={code}", "reset",
@@ -196,20 +199,7 @@ def macro_deck(header, netlist, levels):
 {TIA_SOURCE.replace("{ain/2}", "0.5").replace("{-ain/2}", "-0.5")}
 CLP outp 0 100f
 CLN outn 0 100f
-VSEG0 segr0 0 {{vdd*(code <= 0)}}
-VSEG1 segr1 0 {{vdd*(code <= 1)}}
-VSEG2 segr2 0 {{vdd*(code <= 2)}}
-VSEG3 segr3 0 {{vdd*(code <= 3)}}
-VSEG4 segr4 0 {{vdd*(code <= 4)}}
-VSEG5 segr5 0 {{vdd*(code <= 5)}}
-VSEG6 segr6 0 {{vdd*(code <= 6)}}
-RSEG0 segr0 segn0 1k
-RSEG1 segr1 segn1 1k
-RSEG2 segr2 segn2 1k
-RSEG3 segr3 segn3 1k
-RSEG4 segr4 segn4 1k
-RSEG5 segr5 segn5 1k
-RSEG6 segr6 segn6 1k
+{segment_pins()}
 VEN enr 0 {{vdd}}
 REN enr dcoc_on 1k
 Xdut vdd 0 inp inn outp outn igc segn0 segn1 segn2 segn3 segn4 segn5 segn6 dcoc_on nelcellvga_core
@@ -401,8 +391,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    defined = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", netlist.read_text()))
-    defined = {name.lower() for name in defined}
+    defined = {name.lower() for name in re.findall(r"(?mi)^\.subckt\s+(\S+)", netlist.read_text())}
     missing = {"gc_bias", "vga_cell", "vga_cascade", "out_buf", "dcoc_lpf"} - defined
     if missing:
         raise BenchError(f"the netlist lacks {', '.join(sorted(missing))}")

@@ -2,7 +2,6 @@
 """Plots for the datasheet: the eye, the gain curves, gain against I_gc and f_L against code."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -11,19 +10,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from model_bench import figures
+
 UI = 1e-9
 
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
-def figures(path):
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        if match := FIGURE.match(line.strip()):
-            found[match[1]] = float(match[2])
-    return found
 
 
 def eye(source, output, start, bits, corner):
@@ -72,7 +64,7 @@ def gain_igc(folder, output):
         log = Path(folder) / corner / "command.log"
         if not log.exists():
             continue
-        values = figures(log)
+        values = figures(log.read_text())
         points = sorted(int(name.split("_")[1].rstrip("u")) for name in values if name.endswith("u_model_db"))
         if not points:
             raise SystemExit(f"plot: no gain figures in {log}")
@@ -105,7 +97,7 @@ def fl_codes(folder, output):
         log = Path(folder) / corner / "run.log"
         if not log.exists():
             continue
-        values = figures(log)
+        values = figures(log.read_text())
         codes = list(range(8))
         if any(f"fl_code{code}_khz" not in values for code in codes):
             raise SystemExit(f"plot: {log} lacks a code")
