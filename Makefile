@@ -22,14 +22,16 @@ $(COSIM)/dcoc_seq_cosim.so: rtl/dcoc_seq.sv rtl/dcoc_seq_cosim.sv
 		dcoc_seq_cosim.v $(ROOT)/rtl/dcoc_seq.sv > vlnggen.log 2>&1
 	test -f $@
 
-# LAYOUT OF THE CASCADE
-# klayout.db draws vga_cell and vga_cascade; the GDS stays in build/.
+# LAYOUT
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/vga_cascade.gds
+# One script a block; vga_cascade.py draws vga_cell too. The GDS and each block's current
+# map for tools/em.py stay in build/.
+BLOCKS := vga_cascade
+layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/vga_cascade.gds: layout/vga_cascade.py
-	$(LAYOUT_PYTHON) layout/vga_cascade.py build/layout
+build/layout/%.gds: layout/%.py layout/devices.py
+	$(LAYOUT_PYTHON) layout/$*.py build/layout
 
 # GENERATED BENCH DATA
 prbs: benches/prbs7.inc
