@@ -17,6 +17,8 @@ LEVELS = ["spice/nelcellvga_core.sp", "spice/vga_cascade.sp"]
 KIT_FET = re.compile(r"sky130_fd_pr__([np]fet_01v8)$")
 MARGIN_MV = 100
 RAILS = ("0", "vdd")
+# the deck's nets on the ports of nelcellvga_core
+CORE_NETS = ["vdd", "0", "inp", "inn", "outp", "outn", "igc"] + ["segn"] * 7 + ["dcoc_on"]
 
 Device = namedtuple("Device", "path model drain gate source")
 
@@ -177,7 +179,7 @@ def main():
             levels.append(level)
             cells.update({name: body for name, body in defined.items() if name not in cells})
     ports = cells["nelcellvga_core"][0]
-    top = ["vdd", "0", "inp", "inn", "outp", "outn", "igc"] + ["segn"] * 7 + ["dcoc_on"]
+    top = CORE_NETS
     if len(ports) != len(top):
         print("optable: nelcellvga_core has other ports than the deck expects", file=sys.stderr)
         return 1
