@@ -69,6 +69,7 @@ class Drawing:
         self.reach = {}               # trunk net: [low y, high y]
         self.arrays = []
         self.fingers = {}             # (drain, gate, source): fingers drawn
+        self.bus_pad = (0.2, 0.2)     # drop pad of a drain bus, below and above its centre
 
     # SHAPES
     def box(self, layer, x0, y0, x1, y1):
@@ -133,17 +134,17 @@ class Drawing:
             json.dump({"cell": self.cell.name, "arrays": arrays}, stream, indent=1)
 
     # TRUNKS
-    def drop(self, net, y, low="m2", current=None):
-        """Joins a horizontal line at y to the net's trunks."""
+    def drop(self, net, y, low="m2", current=None, pad=None):
+        """Joins a horizontal line at y to the net's trunks; pad is the pad's reach below and
+        above y."""
+        below, above = pad or {"m1": (0.25, 0.25), "m2": (0.2, 0.2)}.get(low, (0, 0))
         for x in self.trunk_x[net]:
-            if low == "m1":
-                self.stack(x - 0.25, y - 0.25, x + 0.25, y + 0.25, "m1", "m3", current)
-            elif low == "m2":
-                self.stack(x - 0.25, y - 0.2, x + 0.25, y + 0.2, "m2", "m3", current)
+            if low in ("m1", "m2"):
+                self.stack(x - 0.25, y - below, x + 0.25, y + above, low, "m3", current)
         low_y, high_y = self.reach.get(net, [y, y])
         self.reach[net] = [min(low_y, y), max(high_y, y)]
 
-    def line(self, net, y0, y1, x0, x1, layer="m2", current=None):
+    def line(self, net, y0, y1, x0, x1, layer="m2", current=None, pad=None):
         """Horizontal line of a net, stretched to its trunks or its cell edge."""
         for x in self.trunk_x.get(net, []):
             x0, x1 = min(x0, x - 0.35), max(x1, x + 0.35)
@@ -151,7 +152,7 @@ class Drawing:
             x0, x1 = min(x0, self.edge[net]), max(x1, self.edge[net])
         self.box(layer, x0, y0, x1, y1)
         if net in self.trunk_x:
-            self.drop(net, (y0 + y1) / 2, "m1" if layer == "m1" else "m2", current)
+            self.drop(net, (y0 + y1) / 2, "m1" if layer == "m1" else "m2", current, pad)
 
     def trunks(self):
         for net, (low, high) in self.reach.items():
@@ -161,13 +162,14 @@ class Drawing:
 
     # MOSFET ROW
     def mos(self, x_center, yb, finger, length, pattern, devices, source, buses, kind="n",
-            rail_x=None):
+            rail_x=None, bus_height=0.4):
         """Multi-finger row of one polarity.
 
         pattern: one letter for each unit, two fingers around one drain; "|" breaks the
         diffusion, and a one-finger unit must end its island. devices: letter -> (gate, drain,
         gate side, fingers). buses: drain nets from the lowest met2 bus up. A source on a rail
-        runs on met1 out to rail_x (both sides).
+        runs on met1 out to rail_x (both sides). A bus taller than 0.4 um takes a column of
+        vias from each drain strip.
         """
         implant = "nsdm" if kind == "n" else "psdm"
         pitch = length + CD
@@ -178,7 +180,10 @@ class Drawing:
         count = int((finger - 0.12 + 0.19) / 0.36 + 1e-6)
         first = snap(yb + (finger - (count * 0.17 + (count - 1) * 0.19)) / 2)
         contacts = [first + i * 0.36 for i in range(count)]
-        top_bus = {net: yt + 0.9 + BUS_PITCH * k for k, net in enumerate(buses)}
+        pitch_bus = BUS_PITCH + bus_height - 0.4
+        top_bus = {net: yt + 0.9 + pitch_bus * k for k, net in enumerate(buses)}
+        vias = max(1, int((bus_height - 0.25 + 0.17) / 0.32 + 1e-6))
+        via_y = [0.125 + 0.32 * i + (bus_height - 0.4 - 0.32 * (vias - 1)) / 2 for i in range(vias)]
         gate_net = {devices[u][2]: devices[u][0] for u in pattern if u != "|"}
 
         # fingers, with a contacted poly bar over each unit's drain
@@ -230,12 +235,15 @@ class Drawing:
                 high = reach = yt + 0.58
                 self.box("via1", cx - 0.075, yt + 0.325, cx + 0.075, yt + 0.475)
             else:
-                high = reach = top_bus[net] + 0.4
-                self.box("via1", cx - 0.075, top_bus[net] + 0.125, cx + 0.075,
-                         top_bus[net] + 0.275)
+                high = reach = top_bus[net] + bus_height
+                for dy in via_y:
+                    self.box("via1", cx - 0.075, top_bus[net] + dy, cx + 0.075, top_bus[net] + dy + 0.15)
             self.box("m1", cx - 0.13, low, cx + 0.13, high)
-            self.current((cx - 0.13, picked[0] - 0.06, cx + 0.13, reach),
-                         self.finger_terms(adjoining) if adjoining else "no current")
+            terms = self.finger_terms(adjoining) if adjoining else "no current"
+            self.current((cx - 0.13, picked[0] - 0.06, cx + 0.13, reach), terms)
+            # A bus via may sit inside a trunk's drop pad, so it is mapped on its own.
+            if not lower and net != gate_net.get("top"):
+                self.current((cx - 0.075, top_bus[net] + via_y[0], cx + 0.075, top_bus[net] + via_y[-1] + 0.15), terms)
 
         # gate bands: li over the bars, strapped to met2 between the strips
         for side, net in gate_net.items():
@@ -261,14 +269,14 @@ class Drawing:
                 row[key] = row.get(key, 0) + fingers
         for net, y in top_bus.items():
             drains = {key: n for key, n in row.items() if key[0] == net}
-            self.line(net, y, y + 0.4, x0, x1,
+            self.line(net, y, y + bus_height, x0, x1, pad=self.bus_pad,
                       current=self.finger_terms(drains, len(self.trunk_x.get(net, [1]))))
         if rail_x is not None:
             self.box("m1", -rail_x, yb - 1.4, rail_x, yb - 0.9)
         else:
             self.line(source, yb - 1.4, yb - 0.9, x0, x1, "m1",
                       current=self.finger_terms(row, len(self.trunk_x.get(source, [1]))))
-        return x0, x1, yt + 1.3 + BUS_PITCH * (len(buses) - 1)
+        return x0, x1, yt + 0.9 + bus_height + pitch_bus * (len(buses) - 1)
 
     def dummy(self, x0, yb, finger, length, tie_x, kind="n"):
         """One finger with gate, source and drain on the rail, tied out to tie_x by li."""
@@ -335,3 +343,210 @@ class Drawing:
         for box in ((x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1),
                     (x0 + width, y0, x1 - width, y0 + width), (x0 + width, y1 - width, x1 - width, y1)):
             self.tap(*box, kind=kind)
+
+    # MIRRORED PAIR
+    @staticmethod
+    def centroid_pattern(units):
+        """A row of `units` A and `units` B that maps onto itself when mirrored with A and B
+        swapped, with both on one centroid and runs of at most four units; of those, the one with
+        the fewest A-B boundaries, since each boundary puts the two drains side by side."""
+        from itertools import combinations
+        total = 2 * units
+        best = None
+        for count in range(units + 1):
+            for chosen in combinations(range(units), count):
+                half = "".join("A" if i in chosen else "B" for i in range(units))
+                row = half + half[::-1].translate(str.maketrans("AB", "BA"))
+                if 2 * sum(i for i, u in enumerate(row) if u == "A") != units * (total - 1):
+                    continue
+                boundaries = sum(a != b for a, b in zip(row, row[1:]))
+                if max(len(run) for run in re.findall(r"A+|B+", row)) > 4:
+                    continue
+                if best is None or boundaries < best[0]:
+                    best = (boundaries, row)
+        return best[1]
+
+    def twist(self, y_left, y_right, x_min, x_max, current, pad, gap):
+        """Two m2 lines that swap levels at x = 0: the line from y_left to y_right rides a met3
+        jog between pads at -gap and gap, the other crosses on met2. Returns the x ranges of
+        the met2 pieces by side."""
+        for x, y in ((-gap, y_left), (gap, y_right)):
+            self.stack(x - 0.2, y - 0.2, x + 0.2, y - 0.2 + pad, "m2", "m3", current)
+        self.box("m3", -gap - 0.2, min(y_left, y_right) - 0.2, -gap + 0.2, max(y_left, y_right) - 0.2 + pad)
+        self.box("m3", -gap - 0.2, y_right - 0.2, gap + 0.2, y_right - 0.2 + pad)
+        return {"up": ((x_min, -0.3), (0.3, x_max)), "across": ((x_min, 0.15), (-0.15, x_max))}
+
+    def mirrored_pair(self, y, finger, length, units, gates, drains, source, tie_x, jumps="ABA",
+                      both_ends=True):
+        """Interdigitated pair on one diffusion, an end dummy at each side, its P half mirrored
+        into the N half. A (gates[0], drains[0]) and B swap places under the mirror. Gates are
+        contacted at both ends, or at the top only. Lines swap levels at the axis, with the net named in jumps
+        riding met3 at the top gates, the bottom gates and the drain buses. Returns the top of
+        the row, the y of each gate net's top line in the left and the right half, and the
+        bottom of the diffusion."""
+        pattern = self.centroid_pattern(units)
+        total = 2 * units
+        pitch = length + CD
+        step = 0.8                          # between the two gate lines of a band
+        yb = y + (1.85 + step if both_ends else 1.4)
+        yt = yb + finger
+        count = int((finger - 0.12 + 0.19) / 0.36 + 1e-6)
+        first = snap(yb + (finger - (count * 0.17 + (count - 1) * 0.19)) / 2)
+        contacts = [first + i * 0.36 for i in range(count)]
+        middle_y = yb + finger / 2
+        nets = {"A": (gates[0], drains[0]), "B": (gates[1], drains[1])}
+        triple = {u: (nets[u][1], nets[u][0], source) for u in "AB"}
+        for u in "AB":
+            self.fingers[triple[u]] = self.fingers.get(triple[u], 0) + 2 * units
+        xs = [snap((i - units) * 2 * pitch) for i in range(total + 1)]   # source columns
+        x0 = xs[0] - CD / 2 - length - CD
+        x1 = -x0
+
+        # LEVELS
+        # Left half: A on the inner gate lines and the lower bus; the right half is swapped.
+        top_lines = (yt + 0.45, yt + 0.45 + step)
+        bottom_lines = (yb - 0.45, yb - 0.45 - step)
+        # lower edges, far enough up that the gate and bus jogs on met3 barely couple
+        buses = (yt + 1.52 + step, yt + 2.62 + step)
+
+        def level(u, x):
+            return (u == "A") == (x < 0)
+
+        def side(x):
+            return -1 if x < 0 else 1
+
+        # DIFFUSION AND DUMMIES
+        self.box("diff", x0, yb, x1, yt)
+        self.box("nsdm", x0 - 0.125, yb - 0.125, x1 + 0.125, yt + 0.125)
+        for s in (-1, 1):
+            inner = s * (x1 - CD - length) if s > 0 else x0 + CD + length
+            finger_x = (inner - length, inner) if s < 0 else (inner, inner + length)
+            self.box("poly", finger_x[0], yb - 0.13, finger_x[1], yt + 0.89)
+            bar = (finger_x[1] - 0.6, finger_x[1]) if s < 0 else (finger_x[0], finger_x[0] + 0.6)
+            self.box("poly", bar[0], yt + 0.25, bar[1], yt + 0.89)
+            cx = (bar[0] + bar[1]) / 2
+            for cy in (yt + 0.33, yt + 0.67):
+                self.box("licon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
+            self.box("li", min(cx - 0.085, s * tie_x), yt + 0.25, max(cx + 0.085, s * tie_x), yt + 0.92)
+        self.box("npc", x0 - 0.1, yt + 0.225, x1 + 0.1, yt + 0.945)
+        if both_ends:
+            self.box("npc", x0, yb - 0.945, x1, yb - 0.225)
+
+        # UNITS
+        columns = [(x0 + CD / 2, {}), (x1 - CD / 2, {})]
+        for i, u in enumerate(pattern):
+            xd = xs[i] + pitch
+            bands = [(yt + 0.25, yt + 0.89)] + ([(yb - 0.89, yb - 0.25)] if both_ends else [])
+            for fx in (xs[i] + CD / 2, xd + CD / 2):
+                self.box("poly", fx, bands[-1][0] if both_ends else yb - 0.13, fx + length, yt + 0.89)
+            for band in bands:
+                self.box("poly", xs[i] + CD / 2, band[0], xd + CD / 2 + length, band[1])
+                for cy in ((band[0] + 0.08, band[0] + 0.42) if band[0] > yt else (band[0] + 0.05, band[0] + 0.39)):
+                    self.box("licon", xd - 0.085, cy, xd + 0.085, cy + 0.17)
+
+            # top gate contact beside the drain strip, on the outer source column
+            xm = xs[i] if xd < 0 else xs[i + 1]
+            line_y = top_lines[0 if level(u, xd) else 1]
+            self.box("li", min(xm, xd) - 0.085, yt + 0.25, max(xm, xd) + 0.085, yt + 0.92)
+            self.box("mcon", xm - 0.085, yt + 0.50, xm + 0.085, yt + 0.67)
+            self.box("m1", xm - 0.13, yt + 0.28, xm + 0.13, max(yt + 0.73, line_y + 0.16))
+            self.box("via1", xm - 0.075, line_y - 0.075, xm + 0.075, line_y + 0.075)
+            self.current((xm - 0.13, yt + 0.28, xm + 0.13, max(yt + 0.73, line_y + 0.16)), "gate")
+
+            # bottom gate contact under the drain
+            line_y = bottom_lines[0 if level(u, xd) else 1]
+            if both_ends:
+                self.box("li", xd - 0.085, yb - 0.92, xd + 0.085, yb - 0.25)
+                self.box("mcon", xd - 0.085, yb - 0.67, xd + 0.085, yb - 0.50)
+                self.box("m1", xd - 0.13, min(yb - 0.73, line_y - 0.16), xd + 0.13, yb - 0.28)
+                self.box("via1", xd - 0.075, line_y - 0.075, xd + 0.075, line_y + 0.075)
+                self.current((xd - 0.13, min(yb - 0.73, line_y - 0.16), xd + 0.13, yb - 0.28), "gate")
+
+            # drain strip up to its bus
+            bus = buses[0 if level(u, xd) else 1]
+            picked = [cy for cy in contacts if cy + 0.085 >= middle_y] or contacts
+            self.diffusion_column(xd, contacts, picked, picked[0] - 0.06, bus + 0.4)
+            self.box("via1", xd - 0.075, bus + 0.125, xd + 0.075, bus + 0.275)
+            self.current((xd - 0.13, picked[0] - 0.06, xd + 0.13, bus + 0.4),
+                         self.finger_terms({triple[u]: 2}))
+            self.current((xd - 0.075, bus + 0.125, xd + 0.075, bus + 0.275), self.finger_terms({triple[u]: 2}))
+            columns.append((xs[i], {triple[u]: 1}))
+            columns.append((xs[i + 1], {triple[u]: 1}))
+
+        # SOURCE COLUMNS DOWN TO THE SOURCE LINE
+        merged = {}
+        for cx, terms in columns:
+            key = round(cx, 4)
+            merged.setdefault(key, {})
+            for t, n in terms.items():
+                merged[key][t] = merged[key].get(t, 0) + n
+        picked = [cy for cy in contacts if cy + 0.085 < middle_y] or contacts
+        source_y = (y, y + 1.0)
+        for cx, terms in merged.items():
+            self.diffusion_column(cx, contacts, picked, source_y[1], picked[-1] + 0.23)
+            self.current((cx - 0.13, picked[0] - 0.06, cx + 0.13, picked[-1] + 0.23),
+                         self.finger_terms(terms) if terms else "no current")
+        self.line(source, *source_y, x0, x1, "m1", pad=(0.5, 0.5),
+                  current=self.finger_terms({triple["A"]: 2 * units, triple["B"]: 2 * units},
+                                            len(self.trunk_x.get(source, [1]))))
+
+        # GATE LINES
+        top_y = {}
+        bands = [("top", top_lines, jumps[0])] + ([("bottom", bottom_lines, jumps[1])] if both_ends else [])
+        for band, lines, letter in bands:
+            left = {u: lines[0 if level(u, -1) else 1] for u in "AB"}
+            right = {u: lines[0 if level(u, 1) else 1] for u in "AB"}
+            other = "B" if letter == "A" else "A"
+            pieces = self.twist(left[letter], right[letter], x0, x1, "gate", 0.4, 0.55)
+            for u, kind in ((letter, "up"), (other, "across")):
+                net = nets[u][0]
+                for (lo, hi), y_line in zip(pieces[kind], (left[u], right[u])):
+                    self.segment(net, y_line - 0.16, y_line + 0.16, lo, hi, band == "top", "gate", (0.2, 0.2))
+            self.box("m2", -0.15, min(left[other], right[other]) - 0.16, 0.15,
+                     max(left[other], right[other]) + 0.16)
+            if band == "top":
+                top_y = {nets[u][0]: (left[u], right[u]) for u in "AB"}
+
+        # DRAIN BUSES
+        letter = jumps[2]
+        other = "B" if letter == "A" else "A"
+        left = {u: buses[0 if level(u, -1) else 1] for u in "AB"}
+        right = {u: buses[0 if level(u, 1) else 1] for u in "AB"}
+        trunk_side = side(self.trunk_x[nets[letter][1]][0])
+        far = sum(1 for i, u in enumerate(pattern) if u == letter and side(xs[i] + pitch) != trunk_side)
+        # The bus pads stand on a source column, clear of the drain strips' vias.
+        pieces = self.twist(left[letter] + 0.2, right[letter] + 0.2, x0, x1,
+                            self.finger_terms({triple[letter]: 2 * far}), 0.8, 2 * pitch)
+        for u, kind in ((letter, "up"), (other, "across")):
+            net = nets[u][1]
+            for (lo, hi), y_line in zip(pieces[kind], (left[u], right[u])):
+                self.segment(net, y_line, y_line + 0.4, lo, hi, True,
+                             self.finger_terms({triple[u]: 2 * units}), self.bus_pad)
+        self.box("m2", -0.15, min(left[other], right[other]), 0.15, max(left[other], right[other]) + 0.4)
+        return buses[1] + 0.8, top_y, yb
+
+    def diffusion_column(self, cx, contacts, picked, low, high):
+        for cy in contacts:
+            self.box("licon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
+        for cy in picked:
+            self.box("mcon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
+        self.box("li", cx - 0.085, contacts[0] - 0.08, cx + 0.085, contacts[-1] + 0.25)
+        self.box("m1", cx - 0.13, low, cx + 0.13, high)
+
+    def segment(self, net, y0, y1, x0, x1, reach_edge, current, pad):
+        """One side's piece of a line: it stretches to the trunks and edge on its own side and
+        drops to the trunks it meets."""
+        sign = -1 if x0 + x1 < 0 else 1
+        for x in self.trunk_x.get(net, []):
+            if x * sign > 0:
+                x0, x1 = min(x0, x - 0.35), max(x1, x + 0.35)
+        if reach_edge and net in self.edge and self.edge[net] * sign > 0:
+            x0, x1 = min(x0, self.edge[net]), max(x1, self.edge[net])
+        self.box("m2", x0, y0, x1, y1)
+        for x in self.trunk_x.get(net, []):
+            if x0 <= x <= x1:
+                below, above = pad
+                centre = (y0 + y1) / 2
+                self.stack(x - 0.25, centre - below, x + 0.25, centre + above, "m2", "m3", current)
+                low_y, high_y = self.reach.get(net, [centre, centre])
+                self.reach[net] = [min(low_y, centre), max(high_y, centre)]

@@ -5,11 +5,13 @@ import klayout.db as db
 from devices import CD, HEAD, METALS, Drawing, start, write
 
 # DEVICE SIZES (um)
-PAIR_W, PAIR_L, PAIR_FINGER = 50, 0.15, 6.25     # G1 and G2, each side
-FB_W, FB_L, FB_FINGER = 5, 0.15, 1.25            # Gf
-AUX_W, AUX_L, AUX_FINGER = 40, 0.3, 5.0         # DCOC aux pair
+# Pairs as units of two fingers a side. G1 fingers of 2.085 um, contacted at both ends, keep
+# the gate resistance near 5 ohm a side.
+PAIR_UNITS, PAIR_L, PAIR_FINGER = 12, 0.15, 2.085   # G1 and G2
+FB_UNITS, FB_L, FB_FINGER = 4, 0.15, 0.625          # Gf
+AUX_UNITS, AUX_L, AUX_FINGER = 4, 0.3, 5.0          # DCOC aux pair
 TAIL_FINGERS, TAIL_L, TAIL_FINGER = 20, 0.5, 15  # XT1 and XT2 each, XDS is one more finger
-DUMP_W, DUMP_L, DUMP_FINGER = 12.5, 1, 6.25
+DUMP_W, DUMP_L, DUMP_FINGER = 12.5, 1, 3.125   # four drain columns a dump, for the via count
 FB_TAIL_W, FB_TAIL_L, FB_TAIL_FINGER = 40, 1, 10     # unit of the VBF diode in gc_bias
 AUX_TAIL_W, AUX_TAIL_L, AUX_TAIL_FINGER = 224, 1, 7
 AUX_TAIL_ROWS = 2
@@ -27,9 +29,11 @@ CELL_GAP = 4.0
 TRUNKS = {
     "OUTP": [-7.0], "OUTN": [7.0], "xp": [-3.5], "xn": [3.5],
     "s2": [-8.5, 8.5], "s1": [-9.5, 9.5], "sf": [-10.5, 10.5], "sa": [-11.5, 11.5],
-    "ISIG": [-12.5], "VDUMP": [12.5], "VBF": [-13.5], "VBDC": [13.5], "DCP": [-14.5], "DCN": [14.5],
+    "ISIG": [-12.5], "VDUMP": [12.5], "VBF": [-13.5], "VBDC": [13.5], "DCP": [-15.3], "DCN": [15.3],
+    "INP": [-2.0], "INN": [2.0], "FBP": [-2.0], "FBN": [2.0],   # straps from bottom to top gates
 }
 BOTTOM_PINS = ["ISIG", "VDUMP", "VBF", "VBDC", "DCP", "DCN"]
+SHIELD_X = 14.5    # VSS trunks between DCP or DCN and the bias trunks
 # Inputs run to the left edge. The feedback gates stop under their own OUT trunk, where
 # vga_cascade drops a via to close the loop.
 EDGE = {"INP": -HALF, "INN": -HALF, "FBP": TRUNKS["OUTP"][0] - 0.35, "FBN": TRUNKS["OUTN"][0] + 0.35}
@@ -39,6 +43,7 @@ RAIL_X = RING + 0.6   # sources on VSS run out to the ring
 def build_cell(layout):
     cell = layout.create_cell("vga_cell")
     d = Drawing(cell, TRUNKS, EDGE, BOTTOM_PINS)
+    d.bus_pad = (0.2, 0.6)    # two via2 a drop
     rail = [({"s": "VSS"}, 1.0)]
 
     # VSS RAIL AND BOTTOM OF THE RING
@@ -79,25 +84,39 @@ def build_cell(layout):
     y = top + 0.5
 
     # DUMPS
+    # Buses in mirrored order, so each X bus has its own OUT bus beside it, and a VSS shield
+    # under the lowest and over the highest. The gates take the bottom band, clear of the buses.
     units = int(round(DUMP_W / DUMP_FINGER / 2))
-    dumps = {"a": ("VDUMP", "OUTP", "top", 2), "b": ("VDUMP", "xp", "top", 2),
-             "c": ("VDUMP", "xn", "top", 2), "d": ("VDUMP", "OUTN", "top", 2)}
-    *_, top = d.mos(0.0, y + 1.4, DUMP_FINGER, DUMP_L, "abcd" * units, dumps, "VSS",
-                    ["OUTP", "OUTN", "xp", "xn"], rail_x=RAIL_X)
-    y = top + 0.5
+    dumps = {"a": ("VDUMP", "OUTP", "bottom", 2), "b": ("VDUMP", "xp", "bottom", 2),
+             "c": ("VDUMP", "xn", "bottom", 2), "d": ("VDUMP", "OUTN", "bottom", 2)}
+    yb = y + 1.4
+    *_, top = d.mos(0.0, yb, DUMP_FINGER, DUMP_L, "abcd" * units, dumps, "VSS",
+                    ["xp", "OUTP", "OUTN", "xn"], rail_x=RAIL_X, bus_height=0.72)
+    for y0 in (yb + DUMP_FINGER + 0.2, top + 0.45):
+        d.box("m2", -HALF + 0.3, y0, HALF - 0.3, y0 + 0.4)
+        for x in (-HALF + 0.3, HALF - 0.7):
+            d.stack(x, y0, x + 0.4, y0 + 0.4, "m1", "m2", "shield")
+    y = top + 1.35
     y_sources = y
 
     # PAIRS
-    top = d.pair(y + 1.4, AUX_FINGER, AUX_L, AUX_W, ("DCP", "DCN"), ("xp", "xn"), "sa", RING)
+    # Each pair jumps a different net over the axis, so the met3 jogs share out between sides.
+    # Only G1 is gated from both ends; the other gates add little noise and two bands of
+    # gate lines would load X.
+    top, *_ = d.mirrored_pair(y, AUX_FINGER, AUX_L, AUX_UNITS, ("DCP", "DCN"), ("xp", "xn"), "sa", RING, "ABA",
+                              both_ends=False)
     y = top + 0.5
-    y_in = (y + 1.4 + PAIR_FINGER + 0.4, y + 1.4 - 0.4)
-    top = d.pair(y + 1.4, PAIR_FINGER, PAIR_L, PAIR_W, ("INP", "INN"), ("xn", "xp"), "s1", RING)
+    top, lines, yb = d.mirrored_pair(y, PAIR_FINGER, PAIR_L, PAIR_UNITS, ("INP", "INN"), ("xn", "xp"), "s1", RING, "ABA")
+    y_in = (lines["INP"][0], lines["INN"][0])
+    y_exit = (yb + 0.95, yb + 1.75)    # OUT leaves over the G1 diffusion
     y = top + 0.5
-    y_fb = (y + 1.4 + FB_FINGER + 0.4, y + 1.4 - 0.4)
-    top = d.pair(y + 1.4, FB_FINGER, FB_L, FB_W, ("FBP", "FBN"), ("xp", "xn"), "sf", RING)
+    top, lines, _ = d.mirrored_pair(y, FB_FINGER, FB_L, FB_UNITS, ("FBP", "FBN"), ("xp", "xn"), "sf", RING, "ABB",
+                                      both_ends=False)
+    y_fb = (lines["FBP"][0], lines["FBN"][1])
     y = top + 0.5
-    top = d.pair(y + 1.4, PAIR_FINGER, PAIR_L, PAIR_W, ("xp", "xn"), ("OUTN", "OUTP"), "s2", RING)
-    y = top + 1.5
+    top, *_ = d.mirrored_pair(y, PAIR_FINGER, PAIR_L, PAIR_UNITS, ("xp", "xn"), ("OUTN", "OUTP"), "s2", RING, "ABA",
+                              both_ends=False)
+    y = top + 1.0
 
     # LOADS
     # Two rows under VDD, each pair of loads between dummies whose heads both sit on VDD.
@@ -110,7 +129,9 @@ def build_cell(layout):
             low, high = d.res(xc, yb, LOAD_W, LOAD_L)
             load = [({"d": net}, 1.0)]
             d.stack(*low, "li", "m1", load)
-            d.stack(xc - 0.25, low[1], xc + 0.25, low[3], "m1", "m3", load)
+            # wide via1 array for the X load, which takes the dump current at low gain
+            d.stack(xc - 0.6, low[1], xc + 0.6, low[3], "m1", "m2", load)
+            d.stack(xc - 0.25, low[1], xc + 0.25, low[3], "m2", "m3")
             d.stack(*high, "li", "m1", load)
             side = 1 if xc > 0 else -1
             if net in ("OUTP", "OUTN"):
@@ -145,10 +166,29 @@ def build_cell(layout):
     d.stack(-RING, 2.0, RING, 2.6, "li", "m1", "substrate tap")
 
     # OUTPUTS TO THE RIGHT EDGE
-    for net, yo in (("OUTP", y_in[0]), ("OUTN", y_in[1])):
-        x = TRUNKS[net][0]
-        d.stack(x - 0.25, yo - 0.25, x + 0.25, yo + 0.25, "m3", "m4", "gates of the next cell")
-        d.box("m4", x - 0.25, yo - 0.15, HALF, yo + 0.15)
+    # Both exits span the cell and swap levels at the axis, OUTN on a met3 jog, so each
+    # crosses the same trunks and fingers. The jog stands clear of the INP gate jog above.
+    low, high = y_exit
+    for net in ("OUTP", "OUTN"):
+        d.stack(TRUNKS[net][0] - 0.25, low - 0.25, TRUNKS[net][0] + 0.25, low + 0.25, "m3", "m4",
+                "gates of the next cell")
+        d.reach[net] = [min(d.reach[net][0], low), max(d.reach[net][1], low)]
+    start = -RING + 3.0    # clear of the input lines that run out to the left edge
+    d.box("m4", start, high - 0.15, -0.45, high + 0.15)
+    d.box("m4", 0.45, low - 0.15, HALF, low + 0.15)
+    for x, y in ((-0.65, high), (0.65, low)):
+        d.stack(x - 0.2, y - 0.2, x + 0.2, y + 0.2, "m3", "m4", "gates of the next cell")
+    d.box("m3", -0.85, low - 0.2, -0.45, high + 0.2)
+    d.box("m3", -0.85, low - 0.2, 0.85, low + 0.2)
+    d.box("m4", start, low - 0.15, 0.15, low + 0.15)
+    d.box("m4", -0.15, low - 0.15, 0.15, high + 0.15)
+    d.box("m4", -0.15, high - 0.15, HALF, high + 0.15)
+    y_exit = (high, low)
+
+    # SHIELDS BESIDE DCP AND DCN
+    for x in (-SHIELD_X, SHIELD_X):
+        d.stack(x - 0.25, 1.0, x + 0.25, 6.0, "m2", "m3", "shield")
+        d.box("m3", x - 0.25, 1.0, x + 0.25, d.reach["DCP"][1] + 0.25)
 
     d.trunks()
 
@@ -157,16 +197,16 @@ def build_cell(layout):
     d.label("m1", "VDD", 0.0, y_vdd + 2.5)
     d.label("m2", "INP", -HALF + 0.3, y_in[0])
     d.label("m2", "INN", -HALF + 0.3, y_in[1])
-    d.label("m4", "OUTP", HALF - 0.3, y_in[0])
-    d.label("m4", "OUTN", HALF - 0.3, y_in[1])
+    d.label("m4", "OUTP", HALF - 0.3, y_exit[0])
+    d.label("m4", "OUTN", HALF - 0.3, y_exit[1])
     d.label("m2", "FBP", EDGE["FBP"] + 0.2, y_fb[0])
     d.label("m2", "FBN", EDGE["FBN"] - 0.2, y_fb[1])
     for net in BOTTOM_PINS:
         d.label("m3", net, TRUNKS[net][0], 0.25)
-    return cell, d, height, y_in, y_fb, y_sources
+    return cell, d, height, y_in, y_fb, y_sources, y_exit
 
 
-def build_cascade(layout, cell, height, y_in, y_fb, y_sources):
+def build_cascade(layout, cell, height, y_in, y_fb, y_sources, y_exit):
     top = layout.create_cell("vga_cascade")
     d = Drawing(top)
     # VDD enters at the left edge and VSS at the middle cell, so each gap carries the
@@ -191,14 +231,17 @@ def build_cascade(layout, cell, height, y_in, y_fb, y_sources):
         d.box("m1", xc + HALF, 0.5, xc + HALF + CELL_GAP, y_sources)
 
     # OUTPUT TO NEXT INPUT
+    # In the gap each output climbs on met3 from its exit to the next cell's input line.
     for k, xc in enumerate(centers):
         edge = xc + HALF
         last = k == len(centers) - 1
-        for y_out in y_in:
-            d.box("m4", edge - 0.5, y_out - 0.15, edge + (2.5 if last else 3.5), y_out + 0.15)
+        for y_out, y_next, x in zip(y_exit, y_in, (1.2, 2.6)):
+            d.box("m4", edge - 0.5, y_out - 0.15, edge + (2.5 if last else x + 0.25), y_out + 0.15)
             if not last:
-                d.stack(edge + 2.9, y_out - 0.3, edge + 3.5, y_out + 0.3, "m2", "m4", "gates of the next cell")
-                d.box("m2", edge + 2.9, y_out - 0.2, edge + CELL_GAP + 0.5, y_out + 0.2)
+                d.stack(edge + x - 0.25, y_out - 0.25, edge + x + 0.25, y_out + 0.25, "m3", "m4", "gates of the next cell")
+                d.box("m3", edge + x - 0.25, y_out - 0.25, edge + x + 0.25, y_next + 0.2)
+                d.stack(edge + x - 0.25, y_next - 0.2, edge + x + 0.25, y_next + 0.2, "m2", "m3", "gates of the next cell")
+                d.box("m2", edge + x - 0.25, y_next - 0.15, edge + CELL_GAP + 0.5, y_next + 0.15)
 
     # EACH CELL'S FEEDBACK GATES JOIN ITS OWN OUTPUT
     for xc in centers:
@@ -236,7 +279,7 @@ def build_cascade(layout, cell, height, y_in, y_fb, y_sources):
     for net, y in (("INP", y_in[0]), ("INN", y_in[1])):
         d.box("m2", left - 1.0, y - 0.2, left + 0.5, y + 0.2)
         d.label("m2", net, left - 0.7, y)
-    for net, y in (("OUTP", y_in[0]), ("OUTN", y_in[1])):
+    for net, y in (("OUTP", y_exit[0]), ("OUTN", y_exit[1])):
         d.label("m4", net, right + 2.2, y)
     return top, d
 
@@ -244,8 +287,8 @@ def build_cascade(layout, cell, height, y_in, y_fb, y_sources):
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     layout = start()
-    cell, drawing, height, y_in, y_fb, y_sources = build_cell(layout)
-    top, top_drawing = build_cascade(layout, cell, height, y_in, y_fb, y_sources)
+    cell, drawing, height, y_in, y_fb, y_sources, y_exit = build_cell(layout)
+    top, top_drawing = build_cascade(layout, cell, height, y_in, y_fb, y_sources, y_exit)
     write(cell, out, drawing)
     write(top, out, top_drawing)
     print("vga_cell %.2f x %.2f um, vga_cascade %.2f x %.2f um" % (

@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY at Tj = 90 C, in mA a cut
 CUT_LIMITS_MA = {"mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}
+GAIN_CURRENTS = ["100u", "1u"]   # I_gc at the highest and the lowest gain
 CUT_LAYERS = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44), "via3": (70, 44), "via4": (71, 44)}
 
 
@@ -181,7 +182,7 @@ def normal(net):
 
 
 def device_currents(devices, table):
-    """{(drain and source as a set, gate): mA} over both loop states, the larger of the two."""
+    """{(drain and source as a set, gate): mA}, the largest over the operating points."""
     found = {}
     for device in devices:
         key = (frozenset((normal(device.drain), normal(device.source))), normal(device.gate))
@@ -214,15 +215,23 @@ def operating_point(folder):
             levels.append(block.relative_to(ROOT))
             cells.update({name: body for name, body in defined.items() if name not in cells})
     devices = list(optable.transistors(cells, "nelcellvga_core", "xdut", optable.CORE_NETS))
-    (folder / "em_op.sp").write_text(optable.deck(devices, os.environ["SIGNOFF_HEADER"], netlist, levels))
-    run = subprocess.run(["ngspice", "-b", "em_op.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "em_op.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?m)^(Error|ERROR)", run.stdout + run.stderr):
-        raise EmError("ngspice failed, see em_op.log")
-    table = optable.parse(run.stdout)
-    if set(table) != {"on", "off"} or any(set(table[state]) != {d.path for d in devices} for state in table):
-        raise EmError("the operating point did not print every device in both states")
-    return device_currents(devices, table)
+    text = optable.deck(devices, os.environ["SIGNOFF_HEADER"], netlist, levels)
+    if ".param igc=100u" not in text:
+        raise EmError("the operating-point deck sets no I_gc")
+    # The dumps carry most of the tail current at the lowest gain, the pairs at the highest.
+    states = {}
+    for igc in GAIN_CURRENTS:
+        name = f"em_op_{igc}"
+        (folder / f"{name}.sp").write_text(text.replace(".param igc=100u", f".param igc={igc}"))
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or re.search(r"(?m)^(Error|ERROR)", run.stdout + run.stderr):
+            raise EmError(f"ngspice failed, see {name}.log")
+        table = optable.parse(run.stdout)
+        if set(table) != {"on", "off"} or any(set(table[state]) != {d.path for d in devices} for state in table):
+            raise EmError(f"the operating point at I_gc = {igc} did not print every device in both states")
+        states.update({f"{state} {igc}": values for state, values in table.items()})
+    return device_currents(devices, states)
 
 
 def report(cells_checked, folder, currents):
