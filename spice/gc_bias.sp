@@ -4,13 +4,13 @@
 * 25 uA at 6.25 uA/um
 XM1 vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * K = 4
-XM2 vbp vbnc src VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 vbp vbnc src VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ two drawn fingers
 * R_B sets 25 uA at tt. The core runs at half the density of the first cut, with R_B cut by
 * sqrt(2) to keep its current, so M2 keeps 0.1 V of margin at ss, 85 C, 1.62 V with low R.
 XRB src VSS VSS sky130_fd_pr__res_high_po w=1 l=11.3
 * 0.63 uA/um keeps Vsg low enough for M2 and the vbp mirrors at 1.62 V
-XM3 vbnc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM4 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM3 vbnc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 $ every drawn PMOS finger is 10 um
+XM4 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 
 * START-UP
 * long pull-up, about 1 uA
@@ -22,10 +22,10 @@ XS3 vbp kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 
 * FIXED BIASES
 * 50 uA into 2.5 uA/um at L = 1, so every VBN mirror keeps its Vdsat near 0.15 V
-XPN VBN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPN VBN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 * 25 uA into 2.5 uA/um at L = 1
-XPF VBF vbp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPF VBF vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 XNF VBF VBF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * GAIN-CONTROL INPUT
@@ -43,21 +43,21 @@ XFL gsense vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 * one feeds each cell, whose own diode sits beside its tails, so the VSS drop along the
 * cascade leaves the tails alone.
 * 250 uA, five times I_T/20
-XPT clamp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.6 ps=800.6
+XPT clamp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
 * 0.63 uA/um at the knee, low Vsg for the XPT margin
-XPS gsense gsense clamp VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XPM0 vsig gsense clamp VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XPM1 ISIG1 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XPM2 ISIG2 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XPM3 ISIG3 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XPS gsense gsense clamp VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XPM0 vsig gsense clamp VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XPM1 ISIG1 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XPM2 ISIG2 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XPM3 ISIG3 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
 * the diode of each cell, 3.3 uA/um
-XNS vsig vsig VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XNS vsig vsig VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 m=2 $ centred between the XNSD fingers
 
 * DUMP BIAS
 * 100 uA, twice I_T/20
-XPTD VDUMP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+XPTD VDUMP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
 * removes twice the signal share
-XNSD VDUMP vsig VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=2
+XNSD VDUMP vsig VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 m=4
 * 40 uA/um, 1/5 of a dump sink
 XND VDUMP VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
