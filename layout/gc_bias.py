@@ -9,7 +9,7 @@ RB_W, RB_L = 1, 11.3
 RB_X, RB_PITCH = 15.0, 2.4     # R_B centre, and the dummies either side
 
 # FLOORPLAN (um)
-RING = 19.4          # inner edge of both tap rings, the widest row is 36.7 um
+RING = 19.4          # inner edge of both tap rings, clear of the 36.7 um rows
 HALF = RING + 1.1
 RAIL_X = RING + 0.6
 RAIL = 4.0           # supply rail height
@@ -144,8 +144,8 @@ def draw(layout):
     for xc in (RB_X - RB_PITCH, RB_X + RB_PITCH):
         for pad in pads[xc]:
             d.stack(*pad, "li", "m1", "dummy resistor")
-    # VSS reaches R_B and the dummies on met1 from the right side of the ring; the left
-    # dummy's top head comes down over its own body.
+    # VSS reaches R_B and the dummies on met1 from the right side of the ring. The left
+    # dummy's top head comes down over its own body to stay clear of the src head.
     left_low, left_high = pads[RB_X - RB_PITCH]
     right_high = pads[RB_X + RB_PITCH][1]
     d.box("m1", left_low[0], low[1], RAIL_X, low[3])
@@ -156,7 +156,7 @@ def draw(layout):
     y = max(top, rb_top + 1.25) + 0.5
 
     # OUTPUT DIODES
-    # XNSD (D) either side of XNS (S), so the dump removes twice the signal share.
+    # XNSD (D) stands either side of XNS (S) to hold the 2:1 dump ratio about one centre.
     yb = y + 1.4
     diodes = {"N": ("VBN", "VBN", "top", 2), "F": ("VBF", "VBF", "bottom", 1)}
     dump = {"D": ("vsig", "VDUMP", "top", 2), "S": ("vsig", "vsig", "top", 2)}

@@ -4,12 +4,12 @@
 * 25 uA at 6.25 uA/um
 XM1 vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * K = 4
-XM2 vbp vbnc src VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ two drawn fingers
+XM2 vbp vbnc src VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ drawn as two fingers
 * R_B sets 25 uA at tt. The core runs at half the density of the first cut, with R_B cut by
 * sqrt(2) to keep its current, so M2 keeps 0.1 V of margin at ss, 85 C, 1.62 V with low R.
 XRB src VSS VSS sky130_fd_pr__res_high_po w=1 l=11.3
 * 0.63 uA/um keeps Vsg low enough for M2 and the vbp mirrors at 1.62 V
-XM3 vbnc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 $ every drawn PMOS finger is 10 um
+XM3 vbnc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 $ drawn in 10 um fingers, as every PMOS but XS1
 XM4 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 
 * START-UP
@@ -23,7 +23,7 @@ XS3 vbp kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * FIXED BIASES
 * 50 uA into 2.5 uA/um at L = 1, so every VBN mirror keeps its Vdsat near 0.15 V
 XPN VBN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
-XNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+XNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ drawn as two fingers
 * 25 uA into 2.5 uA/um at L = 1
 XPF VBF vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 XNF VBF VBF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -51,7 +51,7 @@ XPM1 ISIG1 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20
 XPM2 ISIG2 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
 XPM3 ISIG3 gsense clamp VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
 * the diode of each cell, 3.3 uA/um
-XNS vsig vsig VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 m=2 $ centred between the XNSD fingers
+XNS vsig vsig VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 m=2 $ two 7.5 um fingers, drawn between those of XNSD
 
 * DUMP BIAS
 * 100 uA, twice I_T/20
