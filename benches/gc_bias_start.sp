@@ -17,8 +17,8 @@ VMG igcd igc 0
 XBIAS vdd 0 igc isig1 isig2 isig3 vdump vbf vbn gc_bias
 
 * CELL LOADS
-* Each ISIG feeds a cell diode and the gates of its 40 tail fingers. The tails are drawn
-* with drain on VSS, so their gates load ISIG with the full channel, more than in the cell.
+* Each ISIG feeds a cell diode and the gates of its 40 tail fingers. The tail copies have
+* their drains on VSS, which loads ISIG with the full channel, more than the cell does.
 VMS isig1 diode1 0
 XDS1 diode1 diode1 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XDS2 isig2 isig2 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
