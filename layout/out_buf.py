@@ -1,0 +1,324 @@
+import sys
+
+from devices import HEAD, Drawing, snap, start, write
+
+# DEVICE SIZES (um)
+PAIR_FINGERS, PAIR_L, PAIR_FINGER = 8, 0.15, 1.5    # M1 and M2, each side
+SF_FINGERS, SF_L, SF_FINGER = 4, 0.15, 10.0         # M4 and M5, each side
+SF_SD = 0.6            # wide follower diffusions take a 0.5 um met1 strip
+SINK_L, SINK_FINGER = 1.0, 5.0                      # M3, M6 and M7
+SINK_ROWS = 10
+LOAD_W, LOAD_L = 4, 3.7
+DUMMY_LOAD_W = 2
+LOAD_X, DUMMY_X = 2.5, 6.5     # centres from the cell axis
+
+# FLOORPLAN (um)
+RING = 20.3            # inner edge of the tap ring
+HALF = RING + 2.0      # half width of the cell
+RAIL_X = RING + 0.6    # sink sources run out to the ring
+SUPPLY_X = (15.5, 17.5)    # met1 columns that bring VDD down to the followers
+
+# Vertical met3 trunks, x from the cell axis, P on the left.
+TRUNKS = {
+    "SNSP": [-3.0], "SNSN": [3.0], "OUTP": [-6.0], "OUTN": [6.0],
+    "TAIL": [-9.0, 9.0], "VBN": [-12.0, 12.0],
+}
+BOTTOM_PINS = ["OUTP", "OUTN", "VBN"]
+TOP_PINS = ["SNSP", "SNSN"]
+EDGE = {"INP": -HALF, "INN": -HALF}
+
+
+# LANDINGS
+def land(d, net, y0, y1, half_width, low, current):
+    """A via stack from a wide line down on `low` to every trunk of the net."""
+    for x in d.trunk_x[net]:
+        d.stack(x - half_width, y0, x + half_width, y1, low, "m3", current)
+    low_y, high_y = d.reach.get(net, [y0, y1])
+    d.reach[net] = [min(low_y, (y0 + y1) / 2), max(high_y, (y0 + y1) / 2)]
+
+
+def line(d, net, y0, y1, x0, x1, layer="m2"):
+    """A horizontal line stretched to the net's trunks and cell edge."""
+    for x in d.trunk_x.get(net, []):
+        x0, x1 = min(x0, x - 0.35), max(x1, x + 0.35)
+    if net in d.edge:
+        x0, x1 = min(x0, d.edge[net]), max(x1, d.edge[net])
+    d.box(layer, x0, y0, x1, y1)
+    return x0, x1
+
+
+# FINGER ROW
+def row(d, x_center, yb, finger, length, sd, regions, fingers, up, ends, reach, buses=None):
+    """One diffusion of single fingers, dummies included.
+
+    regions: net of every source and drain, one more than the fingers. fingers: (gate,
+    drain-gate-source) per finger, or (None, None) for a dummy whose gate ties to its outer
+    diffusion. Strips of nets in `up` rise to reach[net], the others fall to it. ends: gate
+    net -> bands ("top", "bottom") where its bars are contacted. buses: net -> (y0, y1) of
+    the met2 bus where its rising strips drop a via1.
+    """
+    buses = buses or {}
+    pitch = length + sd
+    count = len(fingers)
+    x0 = snap(x_center - (count * pitch + sd) / 2)
+    x1 = x0 + count * pitch + sd
+    yt = yb + finger
+    d.box("diff", x0, yb, x1, yt)
+    d.box("nsdm", x0 - 0.125, yb - 0.125, x1 + 0.125, yt + 0.125)
+    lefts = [x0 + sd + k * pitch for k in range(count)]
+    centres = [x0 + sd / 2 + k * pitch for k in range(count + 1)]
+    bands = {"top": (yt + 0.2, yt + 0.6), "bottom": (yb - 0.6, yb - 0.2)}
+    bars = {"top": (yt + 0.22, yt + 0.58), "bottom": (yb - 0.58, yb - 0.22)}
+
+    # fingers grouped under one bar for each run of a gate net
+    groups = []
+    for k, (gate, triple) in enumerate(fingers):
+        if triple is not None:
+            d.fingers[triple] = d.fingers.get(triple, 0) + 1
+        if groups and gate is not None and groups[-1][0] == gate:
+            groups[-1][2] = k
+        else:
+            groups.append([gate, k, k])
+    for gate, first, last in groups:
+        sides = ends[gate] if gate is not None else ["top"]
+        low = bars["bottom"][0] if "bottom" in sides else yb - 0.13
+        high = bars["top"][1] if "top" in sides else yt + 0.13
+        for k in range(first, last + 1):
+            d.box("poly", lefts[k], low, lefts[k] + length, high)
+        for side in sides:
+            bar_y = bars[side]
+            middle_y = (bar_y[0] + bar_y[1]) / 2
+            if gate is None:
+                # dummy: bar widened outwards, li joins it to the outer diffusion
+                outer = first == 0
+                left = lefts[first] - (0.18 if outer else 0.0)
+                right = lefts[first] + length + (0.0 if outer else 0.18)
+                d.box("poly", left, bar_y[0], right, bar_y[1])
+                middle = (left + right) / 2
+                d.box("licon", middle - 0.085, middle_y - 0.085, middle + 0.085, middle_y + 0.085)
+                strip = centres[0] if outer else centres[-1]
+                band = bands[side]
+                d.box("li", min(strip - 0.085, left), band[0], max(strip + 0.085, right), band[1])
+                d.box("li", strip - 0.085, min(yt, band[0]) - 0.3, strip + 0.085, max(yt, band[1]))
+                continue
+            left, right = lefts[first] - 0.06, lefts[last] + length + 0.06
+            d.box("poly", left, bar_y[0], right, bar_y[1])
+            d.box("li", left, bands[side][0], right, bands[side][1])
+            for k in range(first, last + 1):
+                cx = lefts[k] + length / 2
+                d.box("licon", cx - 0.085, middle_y - 0.085, cx + 0.085, middle_y + 0.085)
+
+    # contacts and strips on every source and drain
+    contacts_n = int((finger - 0.12 + 0.19) / 0.36 + 1e-6)
+    first_y = snap(yb + (finger - (contacts_n * 0.17 + (contacts_n - 1) * 0.19)) / 2)
+    contacts = [first_y + k * 0.36 for k in range(contacts_n)]
+    half = min(sd - 0.04, 0.5) / 2
+    for k, (cx, net) in enumerate(zip(centres, regions)):
+        for cy in contacts:
+            d.box("licon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
+            d.box("mcon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
+        d.box("li", cx - 0.085, contacts[0] - 0.08, cx + 0.085, contacts[-1] + 0.25)
+        if net in up:
+            low, high = contacts[0] - 0.06, reach[net]
+        else:
+            low, high = reach[net], contacts[-1] + 0.23
+        d.box("m1", cx - half, low, cx + half, high)
+        if net in buses:
+            bus_y = (buses[net][0] + buses[net][1]) / 2
+            d.box("via1", cx - 0.075, bus_y - 0.075, cx + 0.075, bus_y + 0.075)
+        adjoining = {}
+        for side in (k - 1, k):
+            if 0 <= side < count and fingers[side][1] is not None:
+                adjoining[fingers[side][1]] = adjoining.get(fingers[side][1], 0) + 1
+        d.current((cx - half, low, cx + half, high),
+                  d.finger_terms(adjoining) if adjoining else "shorted dummy")
+
+    # gate bands: jumpers where no strip crosses, one met2 line for each net and band
+    spans = {}
+    for gate, first, last in groups:
+        if gate is None:
+            continue
+        for side in ends[gate]:
+            band = bands[side]
+            middle_y = (band[0] + band[1]) / 2
+            for k in range(first + 1, last + 1):
+                if (regions[k] in up) == (side == "bottom"):
+                    cx = centres[k]
+                    d.box("mcon", cx - 0.085, middle_y - 0.085, cx + 0.085, middle_y + 0.085)
+                    d.box("m1", cx - 0.13, band[0] + 0.02, cx + 0.13, band[1] - 0.02)
+                    d.box("via1", cx - 0.075, middle_y - 0.075, cx + 0.075, middle_y + 0.075)
+            low_x, high_x = spans.get((gate, side), (lefts[first], lefts[last] + length))
+            spans[(gate, side)] = (min(low_x, lefts[first]), max(high_x, lefts[last] + length))
+    for side in {side for _, side in spans}:
+        band = bands[side]
+        d.box("npc", x0, band[0] + 0.015, x1, band[1] - 0.015)
+        d.current((x0, band[0], x1, band[1]), "gate")
+    for (gate, side), (low_x, high_x) in spans.items():
+        band = bands[side]
+        line(d, gate, band[0], band[1], low_x, high_x)
+        if gate in d.trunk_x:
+            land(d, gate, band[0], band[1], 0.25, "m2", "gate")
+    if "top" not in {side for _, side in spans}:
+        # dummy bars alone in the top band still need their npc
+        d.box("npc", x0, bands["top"][0] + 0.015, x1, bands["top"][1] - 0.015)
+    return x0, x1, centres, yt
+
+
+def build(layout):
+    cell = layout.create_cell("out_buf")
+    d = Drawing(cell, {net: list(xs) for net, xs in TRUNKS.items()}, EDGE, BOTTOM_PINS)
+
+    # VSS RAIL AND BOTTOM OF THE RING
+    d.box("m1", -HALF, 0.5, HALF, 6.5)
+    d.stack(-RING, 2.0, RING, 2.6, "li", "m1", "substrate tap")
+    y = 7.0
+
+    # SINK ARRAY
+    # M3 (T), M6 (P) and M7 (N) in one array, each row P/N symmetric about the axis, with a
+    # dummy finger at each end. The bus order swaps from row to row, so OUTP and OUTN see
+    # the same crossings over the whole array.
+    sinks = {"P": ("OUTP", "VBN", "VSS"), "N": ("OUTN", "VBN", "VSS"), "T": ("TAIL", "VBN", "VSS")}
+    pattern = "PNT" * 4 + "PN"
+    fingers = [(None, None)]
+    regions = ["VSS", "VSS"]
+    for unit in pattern:
+        fingers += [("VBN", sinks[unit])] * 2
+        regions += [sinks[unit][0], "VSS"]
+    fingers.append((None, None))
+    regions.append("VSS")
+    for k in range(SINK_ROWS):
+        d.tap(-RING, y, RING, y + 0.6)
+        d.stack(-RING, y, RING, y + 0.6, "li", "m1", "substrate tap")
+        d.box("m1", -RAIL_X, y, RAIL_X, y + 1.4)
+        yb = y + 2.3
+        yt = yb + SINK_FINGER
+        order = ["OUTP", "OUTN", "TAIL"] if k % 2 == 0 else ["OUTN", "OUTP", "TAIL"]
+        buses = {net: (yt + 0.9 + 1.1 * n, yt + 1.3 + 1.1 * n) for n, net in enumerate(order)}
+        reach = {net: bus[1] for net, bus in buses.items()}
+        reach["VSS"] = y
+        x0, x1, _, _ = row(d, 0.0, yb, SINK_FINGER, SINK_L, 0.3, regions, fingers, set(order),
+                           {"VBN": ["top"]}, reach, buses)
+        for net, bus in buses.items():
+            line(d, net, *bus, x0, x1)
+            drains = {triple: 2 * pattern.count(unit) for unit, triple in sinks.items() if triple[0] == net}
+            land(d, net, *bus, 1.0, "m2", d.finger_terms(drains, len(TRUNKS[net])))
+        y = buses[order[-1]][1] + 0.5
+    y_array = y
+
+    # FOLLOWERS
+    # M4 then M5, mirrored about the axis, gates contacted at both ends. Drains rise into a
+    # VDD strap and sources fall into one collector a side, so neither current crosses a via
+    # before the output trunk.
+    d.tap(-RING, y, RING, y + 0.6)
+    yb = y + 2.75
+    collector = (yb - 1.75, yb - 0.75)
+    strap = (yb + SF_FINGER + 0.75, yb + SF_FINGER + 2.75)
+    m4 = ("VDD", "SNSP", "OUTP")
+    m5 = ("VDD", "SNSN", "OUTN")
+    fingers = [(None, None)] + [("SNSP", m4)] * SF_FINGERS + [("SNSN", m5)] * SF_FINGERS + [(None, None)]
+    regions = ["VDD", "VDD", "OUTP", "VDD", "OUTP", "VDD", "OUTN", "VDD", "OUTN", "VDD", "VDD"]
+    reach = {"VDD": strap[0] + 0.5, "OUTP": collector[0], "OUTN": collector[0]}
+    ends = {"SNSP": ["top", "bottom"], "SNSN": ["top", "bottom"]}
+    _, _, centres, _ = row(d, 0.0, yb, SF_FINGER, SF_L, SF_SD, regions, fingers, {"VDD"}, ends, reach)
+    for net, device, side in (("OUTP", m4, -1), ("OUTN", m5, 1)):
+        inner = min(abs(cx) for cx, region in zip(centres, regions) if region == net) - 0.25
+        outer = abs(TRUNKS[net][0]) + 1.0
+        d.box("m1", side * inner, collector[0], side * outer, collector[1])
+        land(d, net, *collector, 1.0, "m1", [({"d": device[0], "g": device[1], "s": device[2]}, 1.0)])
+    d.box("m1", -SUPPLY_X[1], strap[0], SUPPLY_X[1], strap[1])
+    y_strap = strap[0]
+    y = strap[1] + 0.5
+
+    # CML PAIR
+    # M1 (A, gates on top) and M2 (B, gates below) as AABBBBAA in two-finger units, one
+    # dummy finger at each end on the tail diffusion.
+    d.tap(-RING, y, RING, y + 0.6)
+    yb = y + 2.75
+    collector = (yb - 1.75, yb - 0.75)
+    yt = yb + PAIR_FINGER
+    buses = {"SNSN": (yt + 0.9, yt + 1.3), "SNSP": (yt + 2.0, yt + 2.4)}
+    m1 = ("SNSN", "INP", "TAIL")
+    m2 = ("SNSP", "INN", "TAIL")
+    order = "AABBBBAA"
+    fingers = [(None, None)]
+    regions = ["TAIL", "TAIL"]
+    for unit in order:
+        gate, triple = ("INP", m1) if unit == "A" else ("INN", m2)
+        fingers += [(gate, triple)] * 2
+        regions += [triple[0], "TAIL"]
+    fingers.append((None, None))
+    regions.append("TAIL")
+    reach = {"SNSN": buses["SNSN"][1], "SNSP": buses["SNSP"][1], "TAIL": collector[0]}
+    ends = {"INP": ["top"], "INN": ["bottom"]}
+    x0, x1, _, _ = row(d, 0.0, yb, PAIR_FINGER, PAIR_L, 0.3, regions, fingers, {"SNSN", "SNSP"},
+                       ends, reach, buses)
+    for net, triple in (("SNSN", m1), ("SNSP", m2)):
+        line(d, net, *buses[net], x0, x1)
+        land(d, net, *buses[net], 1.0, "m2", [({"d": triple[0], "g": triple[1], "s": triple[2]}, 1.0)])
+    y_inputs = {"INP": yt + 0.4, "INN": yb - 0.4}
+    tail_x = abs(TRUNKS["TAIL"][0]) + 1.0
+    d.box("m1", -tail_x, collector[0], tail_x, collector[1])
+    land(d, "TAIL", *collector, 1.0, "m1", [({"d": "TAIL"}, 0.5)])
+    y = buses["SNSP"][1] + 0.5
+
+    # LOADS
+    # RN (SNSP) left and RP (SNSN) right between dummies whose heads both sit on VDD.
+    y_load = y + 0.5 + HEAD
+    y_vdd = y_load + LOAD_L + HEAD + 0.6
+    for xc, net, device in ((-LOAD_X, "SNSP", m2), (LOAD_X, "SNSN", m1)):
+        low, high = d.res(xc, y_load, LOAD_W, LOAD_L)
+        load = [({"d": device[0], "g": device[1], "s": device[2]}, 1.0)]
+        d.stack(*low, "li", "m1", load)
+        land(d, net, low[1], low[3], 0.25, "m1", load)
+        d.stack(*high, "li", "m1", load)
+        d.box("m1", high[0], high[1], high[2], y_vdd + 1.0)
+    for xc in (-DUMMY_X, DUMMY_X):
+        low, high = d.res(xc, y_load, DUMMY_LOAD_W, LOAD_L)
+        d.stack(*low, "li", "m1", "dummy resistor")
+        d.stack(*high, "li", "m1", "dummy resistor")
+        d.box("m1", xc - 0.6, low[1], xc + 0.6, y_vdd + 1.0)
+    outer = DUMMY_X + DUMMY_LOAD_W / 2
+    for layer, edge in (("rpm", 0.3), ("psdm", 0.2), ("npc", 0.1)):
+        d.box(layer, -outer - edge, y_load - HEAD - edge, outer + edge, y_load + LOAD_L + HEAD + edge)
+
+    # VDD RAIL AND FOLLOWER SUPPLY
+    d.box("m1", -HALF, y_vdd + 0.5, HALF, y_vdd + 4.5)
+    for side in (-1, 1):
+        d.box("m1", side * SUPPLY_X[0], y_strap, side * SUPPLY_X[1], y_vdd + 1.0)
+    height = y_vdd + 5.0
+
+    # TAP RING
+    # Only the sides beside the sink array carry met1, which returns the sink and tail
+    # currents to the rail; above it the ring is li alone.
+    d.tap_ring(-RING - 0.6, 2.0, RING + 0.6, y_vdd + 2.1)
+    for side in (-1, 1):
+        d.stack(side * RING, 2.0, side * (RING + 0.6), y_array - 0.5, "li", "m1", "substrate tap")
+        d.box("m1", side * RING, 0.5, side * HALF, y_array - 0.5)
+
+    d.trunks()
+    for net in TOP_PINS:
+        for x in d.trunk_x[net]:
+            d.box("m3", x - 0.25, d.reach[net][1], x + 0.25, height)
+
+    # PORT LABELS
+    d.label("m1", "VSS", 0.0, 3.5)
+    d.label("m1", "VDD", 0.0, y_vdd + 2.5)
+    for net, y_input in y_inputs.items():
+        d.label("m2", net, -HALF + 0.3, y_input)
+    for net in BOTTOM_PINS:
+        d.label("m3", net, d.trunk_x[net][0], 0.25)
+    for net in TOP_PINS:
+        d.label("m3", net, d.trunk_x[net][0], height - 0.25)
+    return cell, d
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    layout = start()
+    cell, drawing = build(layout)
+    write(cell, out, drawing)
+    print("out_buf %.2f x %.2f um" % (cell.dbbox().width(), cell.dbbox().height()))
+
+
+if __name__ == "__main__":
+    main()
