@@ -48,14 +48,16 @@ def line(d, net, y0, y1, x0, x1, layer="m2"):
 
 
 # FINGER ROW
-def row(d, x_center, yb, finger, length, sd, regions, fingers, up, ends, reach, buses=None):
+def row(d, x_center, yb, finger, length, sd, regions, fingers, up, ends, reach, buses=None, split=False):
     """One diffusion of single fingers, dummies included.
 
     regions: net of every source and drain, one more than the fingers. fingers: (gate,
     drain-gate-source) per finger, or (None, None) for a dummy whose gate ties to its outer
     diffusion. Strips of nets in `up` rise to reach[net], the others fall to it. ends: gate
     net -> bands ("top", "bottom") where its bars are contacted. buses: net -> (y0, y1) of
-    the met2 bus where its rising strips drop a via1.
+    the met2 bus where its rising strips drop a via1. split: rising strips take the upper
+    half of the contacts and falling ones the lower half, which keeps drain and source
+    met1 apart.
     """
     buses = buses or {}
     pitch = length + sd
@@ -113,15 +115,19 @@ def row(d, x_center, yb, finger, length, sd, regions, fingers, up, ends, reach, 
     first_y = snap(yb + (finger - (contacts_n * 0.17 + (contacts_n - 1) * 0.19)) / 2)
     contacts = [first_y + k * 0.36 for k in range(contacts_n)]
     half = min(sd - 0.04, 0.5) / 2
+    centre_y = yb + finger / 2
     for k, (cx, net) in enumerate(zip(centres, regions)):
-        for cy in contacts:
+        picked = [cy for cy in contacts if not split or (cy + 0.085 > centre_y) == (net in up)]
+        touched = picked if split and net in up else contacts
+        for cy in touched:
             d.box("licon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
+        for cy in picked:
             d.box("mcon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
-        d.box("li", cx - 0.085, contacts[0] - 0.08, cx + 0.085, contacts[-1] + 0.25)
+        d.box("li", cx - 0.085, touched[0] - 0.08, cx + 0.085, touched[-1] + 0.25)
         if net in up:
-            low, high = contacts[0] - 0.06, reach[net]
+            low, high = picked[0] - 0.06, reach[net]
         else:
-            low, high = reach[net], contacts[-1] + 0.23
+            low, high = reach[net], picked[-1] + 0.23
         d.box("m1", cx - half, low, cx + half, high)
         if net in buses:
             bus_y = (buses[net][0] + buses[net][1]) / 2
@@ -175,8 +181,8 @@ def build(layout):
 
     # SINK ARRAY
     # M3 (T), M6 (P) and M7 (N) in one array, each row P/N symmetric about the axis, with a
-    # dummy finger at each end. The bus order swaps from row to row, so OUTP and OUTN see
-    # the same crossings over the whole array.
+    # dummy finger at each end. TAIL runs between the output buses, and their order swaps
+    # from row to row, so OUTP and OUTN see the same crossings over the whole array.
     sinks = {"P": ("OUTP", "VBN", "VSS"), "N": ("OUTN", "VBN", "VSS"), "T": ("TAIL", "VBN", "VSS")}
     pattern = "PNT" * 4 + "PN"
     fingers = [(None, None)]
@@ -192,12 +198,12 @@ def build(layout):
         d.box("m1", -RAIL_X, y, RAIL_X, y + 1.4)
         yb = y + 2.3
         yt = yb + SINK_FINGER
-        order = ["OUTP", "OUTN", "TAIL"] if k % 2 == 0 else ["OUTN", "OUTP", "TAIL"]
-        buses = {net: (yt + 0.9 + 1.1 * n, yt + 1.3 + 1.1 * n) for n, net in enumerate(order)}
+        order = ["OUTP", "TAIL", "OUTN"] if k % 2 == 0 else ["OUTN", "TAIL", "OUTP"]
+        buses = {net: (yt + 1.2 + 1.1 * n, yt + 1.6 + 1.1 * n) for n, net in enumerate(order)}
         reach = {net: bus[1] for net, bus in buses.items()}
         reach["VSS"] = y
         x0, x1, _, _ = row(d, 0.0, yb, SINK_FINGER, SINK_L, 0.3, regions, fingers, set(order),
-                           {"VBN": ["top"]}, reach, buses)
+                           {"VBN": ["top"]}, reach, buses, split=True)
         for net, bus in buses.items():
             line(d, net, *bus, x0, x1)
             drains = {triple: 2 * pattern.count(unit) for unit, triple in sinks.items() if triple[0] == net}
@@ -251,7 +257,7 @@ def build(layout):
     reach = {"SNSN": buses["SNSN"][1], "SNSP": buses["SNSP"][1], "TAIL": collector[0]}
     ends = {"INP": ["top"], "INN": ["bottom"]}
     x0, x1, _, _ = row(d, 0.0, yb, PAIR_FINGER, PAIR_L, 0.3, regions, fingers, {"SNSN", "SNSP"},
-                       ends, reach, buses)
+                       ends, reach, buses, split=True)
     for net, triple in (("SNSN", m1), ("SNSP", m2)):
         line(d, net, *buses[net], x0, x1)
         land(d, net, *buses[net], 1.0, "m2", [({"d": triple[0], "g": triple[1], "s": triple[2]}, 1.0)])
