@@ -238,11 +238,13 @@ def build(layout):
     # CML PAIR
     # M1 (A, gates on top) and M2 (B, gates below) as AABBBBAA in two-finger units, one
     # dummy finger at each end on the tail diffusion.
+    # The collector and the first bus keep 0.6 um from the gate lines, so INP and INN see
+    # the same neighbours although one is contacted above and the other below.
     d.tap(-RING, y, RING, y + 0.6)
-    yb = y + 2.75
-    collector = (yb - 1.75, yb - 0.75)
+    yb = y + 3.2
+    collector = (yb - 2.2, yb - 1.2)
     yt = yb + PAIR_FINGER
-    buses = {"SNSN": (yt + 0.9, yt + 1.3), "SNSP": (yt + 2.0, yt + 2.4)}
+    buses = {"SNSN": (yt + 1.2, yt + 1.6), "SNSP": (yt + 2.3, yt + 2.7)}
     m1 = ("SNSN", "INP", "TAIL")
     m2 = ("SNSP", "INN", "TAIL")
     order = "AABBBBAA"
