@@ -27,7 +27,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 # One script a block; vga_cascade.py draws vga_cell too. The GDS and each block's current
 # map for tools/em.py stay in build/.
-BLOCKS := vga_cascade
+BLOCKS := vga_cascade dcoc_lpf
 layout: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py layout/devices.py

@@ -1,0 +1,401 @@
+import sys
+
+from devices import CD, HEAD, Drawing, snap, start, write
+
+# DEVICE SIZES (um)
+CHAIN_W = 1.0
+CHAIN_L = [1.02, 5.62, 3.77, 2.52, 1.69, 1.13, 0.76, 0.5]   # base segment, then 0 to 6
+SWITCH_FINGER, SWITCH_L = 2.0, 0.15                      # two fingers make the 4 um switch
+REPLICA_FINGERS, REPLICA_L = 15, 2.0                      # a half, 30 in all
+CAP_FINGERS, CAP_W, CAP_L = 15, 10.0, 10.0                # a half, two halves a side
+EQ_W, EQ_L = 4.0, 0.15
+BIAS_L = 1.0
+MIRROR_FINGER = 5.0        # XMpd and XMpm, four fingers each
+SINK_FINGER = 10.0         # XMnd and XMsink, ten fingers each
+REF_FINGER = 4.7           # XMref, two fingers
+DEC_FINGER, DEC_L = 2.5, 5.0
+REP_RES_W, REP_RES_L = 1.0, 25.8
+
+# FLOORPLAN (um), x from the axis, P half on the left
+SEGMENT_GAP = 6.0          # between chain segments, with the switch under the gap
+CHAIN_START = 3.45         # inner edge of the base segment
+CHANNEL = [-2.4 + 0.8 * k for k in range(7)]   # SEGN0..6 leave upwards on met3
+SENSE_U = 3.6
+RING_U = 72.3              # inner edge of the VREP tap ring sides
+VREP_U, VG_U, TRUNK_U = 74.5, 75.5, 78.0
+FRAME_U = 80.0             # VSS frame, met1 from 80 to 81
+EDGE_U = 81.5
+TRACK_PITCH = 0.7
+
+
+def contact_rows(yb, width):
+    count = int((width - 0.12 + 0.19) / 0.36 + 1e-6)
+    first = snap(yb + (width - (count * 0.17 + (count - 1) * 0.19)) / 2)
+    return [first + i * 0.36 for i in range(count)]
+
+
+def fet(d, x0, yb, width, lengths, nets, gates, kind, side, currents):
+    """One island, left to right: nets has one entry more than lengths and gates.
+    Every gate group is contacted once on `side`; returns region centres and pad centres."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    yt = yb + width
+    x1 = x0 + sum(lengths) + CD * (len(lengths) + 1)
+    d.box("diff", x0, yb, x1, yt)
+    d.box(implant, x0 - 0.125, yb - 0.125, x1 + 0.125, yt + 0.125)
+    rows = contact_rows(yb, width)
+
+    centres, x = [], x0
+    for k, net in enumerate(nets):
+        cx = x + CD / 2
+        centres.append(cx)
+        for cy in rows:
+            d.box("licon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
+            d.box("mcon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
+        d.box("li", cx - 0.085, rows[0] - 0.08, cx + 0.085, rows[-1] + 0.25)
+        box = (cx - 0.13, rows[0] - 0.06, cx + 0.13, rows[-1] + 0.23)
+        d.box("m1", *box)
+        d.current(box, currents[k])
+        if k < len(lengths):
+            x += CD + lengths[k]
+
+    # gate groups
+    bar = (yt + 0.25, yt + 0.55) if side == "top" else (yb - 0.55, yb - 0.25)
+    band = (yt + 0.2, yt + 0.6) if side == "top" else (yb - 0.6, yb - 0.2)
+    pads, k = [], 0
+    while k < len(lengths):
+        last = k
+        while last + 1 < len(lengths) and gates[last + 1] == gates[k]:
+            last += 1
+        left = centres[k] + CD / 2
+        right = centres[last + 1] - CD / 2
+        for j in range(k, last + 1):
+            g0 = centres[j] + CD / 2
+            d.box("poly", g0, min(yb - 0.13, bar[0]), g0 + lengths[j], max(yt + 0.13, bar[1]))
+        middle = centres[(k + last + 1) // 2] if last > k else (left + right) / 2
+        half = max((right - left) / 2, 0.165)
+        d.box("poly", min(left, middle - half), bar[0], max(right, middle + half), bar[1])
+        cy = (bar[0] + bar[1]) / 2
+        d.box("licon", middle - 0.085, cy - 0.085, middle + 0.085, cy + 0.085)
+        d.box("npc", middle - 0.195, band[0] + 0.015, middle + 0.195, band[1] - 0.015)
+        pads.append((middle, cy))
+        k = last + 1
+    return centres, pads, x1, yt
+
+
+def gate_pad(d, x, band, current):
+    """li pad over a contacted gate bar, with mcon and a met1 pad."""
+    d.box("li", x - 0.2, band[0], x + 0.2, band[1])
+    cy = (band[0] + band[1]) / 2
+    d.box("mcon", x - 0.085, cy - 0.085, x + 0.085, cy + 0.085)
+    box = (x - 0.13, band[0] + 0.02, x + 0.13, band[1] - 0.02)
+    d.box("m1", *box)
+    d.current(box, current)
+
+
+def via1(d, x, y, current):
+    d.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    d.current((x - 0.13, y - 0.2, x + 0.13, y + 0.2), current)
+
+
+def res_across(d, x0, yc, width, length):
+    """res_high_po lying along x from x0, head pads returned (left, right)."""
+    d.box("poly", x0 - HEAD, yc - width / 2, x0 + length + HEAD, yc + width / 2)
+    d.box("polyres", x0, yc - width / 2, x0 + length, yc + width / 2)
+    pads = []
+    for left in (x0 - HEAD, x0 + length):
+        d.box("licon", left + 0.1, yc - 0.095, left + 2.1, yc + 0.095)
+        pads.append((left + 0.02, yc - width / 2 + 0.1, left + 2.18, yc + width / 2 - 0.1))
+    for layer, edge in (("rpm", 0.3), ("psdm", 0.2), ("npc", 0.1)):
+        d.box(layer, x0 - HEAD - edge, yc - width / 2 - edge, x0 + length + HEAD + edge,
+              yc + width / 2 + edge)
+    return pads
+
+
+def span(sign, u0, u1, y0, y1):
+    """A box from u0 to u1 off the axis on one side."""
+    return (sign * u0, y0, sign * u1, y1)
+
+
+# CHAIN AND SWITCHES
+def half(d, sign, y):
+    """One side of the chain in the VREP well: segments along x with the switches under the
+    gaps, the BP0 line, and the gate lines down to the SEGN tracks."""
+    p = sign < 0
+    letter = "P" if p else "N"
+    sense, hold = ("SNSP", "DCP") if p else ("SNSN", "DCN")
+    node = ["B%s%d" % (letter, k) for k in range(7)] + [hold]
+    quiet = "chain into the hold capacitor gates, no DC path"
+    digital = "switch gate"
+
+    # segments, base first from the axis
+    inner, outer, ends = [], [], []
+    u = CHAIN_START
+    for k, length in enumerate(CHAIN_L):
+        width = length + 2 * CD
+        nets = [sense if k == 0 else node[k - 1], node[k]]
+        x0 = u if not p else -(u + width)
+        order = nets if not p else nets[::-1]
+        centres, _, _, _ = fet(d, x0, y["chain"], CHAIN_W, [length], order, ["VG"], "p", "top",
+                               [quiet, quiet])
+        if p:
+            centres = centres[::-1]
+        inner.append(centres[0])
+        outer.append(centres[1])
+        ends.append(u + width)
+        u += width + SEGMENT_GAP
+    band = y["vg_band"]
+    d.box("npc", *span(sign, CHAIN_START, ends[-1], band[0] + 0.015, band[1] - 0.015))
+    d.stack(*span(sign, CHAIN_START, ends[-1], *band), "li", "m2", "chain gates, no DC current")
+    d.box("m2", *span(sign, ends[-1] - 0.5, VG_U + 0.25, *band))
+    d.stack(*span(sign, VG_U - 0.25, VG_U + 0.25, *band), "m2", "m3", "chain gates, no DC current")
+
+    # sense input up to the top edge
+    x = inner[0]
+    d.stack(x - 0.25, y["chain"] + 0.25, x + 0.25, y["chain"] + 0.75, "m1", "m3", quiet)
+    d.box("m3", x - 0.2, y["chain"] + 0.25, x + 0.2, y["top"])
+
+    # nodes between segments, joined under the chain on met1
+    bar = y["bar"]
+    for k in range(7):
+        d.box("m1", min(outer[k], inner[k + 1]) - 0.13, bar[0], max(outer[k], inner[k + 1]) + 0.13, bar[1])
+        for x in (outer[k], inner[k + 1]):
+            d.box("m1", x - 0.13, bar[0], x + 0.13, y["chain"] + 0.3)
+    d.box("m1", outer[7] - 0.13, bar[0], outer[7] + 0.13, y["chain"] + 0.3)
+
+    # switches, each under the gap that ends its segment
+    switches = []
+    for k in range(7):
+        edge = ends[k + 1]
+        centre = edge + SEGMENT_GAP / 2 if k < 6 else edge + 2.6
+        width = 2 * SWITCH_L + 3 * CD
+        x0 = sign * centre - width / 2
+        nets = ["B%s0" % letter, node[k + 1], "B%s0" % letter]
+        centres, pads, _, _ = fet(d, x0, y["switch"], SWITCH_FINGER, [SWITCH_L] * 2, nets,
+                                  ["SEGN%d" % k] * 2, "p", "bottom", [quiet] * 3)
+        switches.append((centres, pads[0]))
+
+    # BP0 line, switch drains up to their nodes, gates down to the tracks
+    low, high = y["bp0"]
+    join = (outer[0] + inner[1]) / 2
+    d.box("m1", min(outer[0], inner[1]) - 0.13, bar[0], max(outer[0], inner[1]) + 0.13, bar[1])
+    d.box("m1", join - 0.13, low - 0.1, join + 0.13, bar[1])
+    via1(d, join, (low + high) / 2, quiet)
+    far = switches[-1][0][2] if not p else switches[-1][0][0]
+    d.box("m2", min(join, far) - 0.2, low, max(join, far) + 0.2, high)
+    for k, (centres, pad) in enumerate(switches):
+        source_a, drain, source_b = centres
+        d.box("m1", drain - 0.13, y["switch"] + 1.0, drain + 0.13, bar[1])
+        if k == 6:
+            d.box("m1", min(drain, outer[7]) - 0.13, bar[0], max(drain, outer[7]) + 0.13, bar[1])
+        for x in (source_a, source_b):
+            d.box("m1", x - 0.13, low - 0.1, x + 0.13, y["switch"] + 1.0)
+            via1(d, x, (low + high) / 2, quiet)
+        band = (y["switch"] - 0.6, y["switch"] - 0.2)
+        gate_pad(d, pad[0], band, digital)
+        track = y["tracks"][k]
+        d.box("m1", pad[0] - 0.13, track - 0.085, pad[0] + 0.13, band[1] - 0.02)
+        via1(d, pad[0], track + 0.15, digital)
+        stretch = CHANNEL[k]
+        d.box("m2", min(stretch, pad[0]) - 0.2, track, max(stretch, pad[0]) + 0.2, track + 0.3)
+
+    # hold node out to its trunk on met2
+    drain = switches[-1][0][1]
+    d.stack(drain - 0.13 if not p else drain - 0.37, bar[0] - 0.1,
+            drain + 0.37 if not p else drain + 0.13, bar[1] + 0.1, "m1", "m2", quiet)
+    d.box("m2", *span(sign, abs(drain), TRUNK_U + 0.25, bar[0] - 0.1, bar[1] + 0.1))
+    d.stack(*span(sign, TRUNK_U - 0.25, TRUNK_U + 0.25, bar[0] - 0.1, bar[1] + 0.1), "m2", "m3", quiet)
+    return ends[-1]
+
+
+def build(layout):
+    cell = layout.create_cell("dcoc_lpf")
+    d = Drawing(cell, trunks={"DCP": [-TRUNK_U], "DCN": [TRUNK_U]})
+    rep = ({"d": "VG", "g": "VG", "s": "VREP"}, 1.0)
+    sink = ({"d": "VG", "g": "vlow", "s": "VSS"}, 1.0)
+    ref = ({"d": "pref", "g": "VBN", "s": "VSS"}, 1.0)
+    mirror = ({"d": "vlow", "g": "pref", "s": "VDD"}, 1.0)
+    hold = "hold node, no DC path"
+
+    # VDD RAIL AND WELL TAP
+    d.tap(-EDGE_U + 0.5, 0.9, EDGE_U - 0.5, 1.45, kind="n", current="well tap")
+    d.stack(-EDGE_U, 0.5, EDGE_U, 2.5, "li", "m1", "well tap")
+    d.box("m1", -EDGE_U, 0.5, EDGE_U, 2.5)
+    y_pmos = 3.4
+
+    # VDD WELL: MIRROR, EQUALISER, VG DECOUPLING
+    mirror_units = {"A": ("pref", "pref", "top", 2), "B": ("pref", "vlow", "top", 2)}
+    left, right, _ = d.mos(-20.0, y_pmos, MIRROR_FINGER, BIAS_L, "ABBA", mirror_units, "VDD",
+                           ["vlow"], kind="p")
+    pmos_top = y_pmos + MIRROR_FINGER
+    pref_band = (pmos_top + 0.2, pmos_top + 0.6)
+    vlow_bus = (pmos_top + 0.9, pmos_top + 1.3)
+    dec_left, dec_right, _ = d.mos(20.0, y_pmos, DEC_FINGER, DEC_L, "A",
+                                   {"A": ("VG", "VDD", "top", 2)}, "VDD", [], kind="p")
+    dec_band = (y_pmos + DEC_FINGER + 0.2, y_pmos + DEC_FINGER + 0.6)
+    eq_x0 = -(EQ_L + 2 * CD) / 2
+    centres, pads, _, eq_top = fet(d, eq_x0, y_pmos, EQ_W, [EQ_L], ["DCP", "DCN"], ["DCOC_ON"],
+                                   "p", "bottom", [hold, hold])
+    gate_pad(d, pads[0][0], (y_pmos - 0.6, y_pmos - 0.2), "equaliser gate")
+    d.stack(-0.25, y_pmos - 0.65, 0.25, y_pmos - 0.15, "m1", "m3", "equaliser gate")
+    d.box("m3", -0.2, 0.0, 0.2, y_pmos - 0.15)
+    d.box("nwell", -EDGE_U + 0.2, 0.3, EDGE_U - 0.2, pmos_top + 1.8)
+
+    # equaliser to the hold nodes, on met3 beside the axis
+    y_hold = 26.6
+    for x, net, sign in ((centres[0], "DCP", -1), (centres[1], "DCN", 1)):
+        riser = sign * 1.0
+        d.box("m1", x - 0.13, eq_top - 0.2, x + 0.13, eq_top + 0.6)
+        d.box("m1", min(x, riser) - 0.13, eq_top + 0.2, max(x, riser) + 0.13, eq_top + 0.6)
+        d.stack(riser - 0.25, eq_top + 0.15, riser + 0.25, eq_top + 0.65, "m1", "m3", hold)
+        d.box("m3", riser - 0.25, eq_top + 0.15, riser + 0.25, y_hold + 0.3)
+        d.stack(riser - 0.3, y_hold - 0.3, riser + 0.3, y_hold + 0.3, "m3", "m4", hold)
+        trunk = sign * TRUNK_U
+        d.box("m4", min(riser, trunk) - 0.3, y_hold - 0.3, max(riser, trunk) + 0.3, y_hold + 0.3)
+        d.stack(trunk - 0.3, y_hold - 0.3, trunk + 0.3, y_hold + 0.3, "m3", "m4", hold)
+        d.label("m3", net, trunk, y_hold)
+
+    # SUBSTRATE: REFERENCE AND SINK
+    y_vss = 12.0
+    d.tap(-FRAME_U, y_vss + 0.05, -4.0, y_vss + 0.5, current="substrate tap")
+    d.stack(-FRAME_U, y_vss - 0.05, -4.0, y_vss + 0.6, "li", "m1", "substrate tap")
+    y_nmos = y_vss + 1.95
+    d.mos(-48.0, y_nmos, REF_FINGER, BIAS_L, "A", {"A": ("VBN", "pref", "top", 2)}, "VSS",
+          ["pref"])
+    ref_top = y_nmos + REF_FINGER
+    vbn_band = (ref_top + 0.2, ref_top + 0.6)
+    pref_bus = (ref_top + 0.9, ref_top + 1.3)
+    sink_units = {"A": ("vlow", "vlow", "top", 2), "B": ("vlow", "VG", "top", 2)}
+    d.mos(-20.0, y_nmos, SINK_FINGER, BIAS_L, "ABABABABAB", sink_units, "VSS", ["VG"])
+    sink_top = y_nmos + SINK_FINGER
+    vlow_band = (sink_top + 0.2, sink_top + 0.6)
+    vg_bus = (sink_top + 0.9, sink_top + 1.3)
+
+    # bias wiring: pref and vlow on met3 risers
+    for x, a, b, current in ((-28.0, pref_band, pref_bus, [ref]), (-12.0, vlow_bus, vlow_band, [mirror])):
+        for band in (a, b):
+            d.stack(x - 0.3, band[0], x + 0.3, band[1], "m2", "m3", current)
+        d.box("m3", x - 0.3, a[0], x + 0.3, b[1])
+    d.box("m2", -48.0 - 1.7, pref_bus[0], -28.0, pref_bus[1])
+    d.box("m2", -28.3, pref_band[0], -20.0, pref_band[1])
+    d.box("m2", -15.0, vlow_bus[0], -11.7, vlow_bus[1])
+    # VBN leaves through the bottom edge
+    d.stack(-50.3, vbn_band[0], -49.7, vbn_band[1], "m2", "m3", "bias gate")
+    d.box("m2", -50.3, vbn_band[0], -48.0, vbn_band[1])
+    d.box("m3", -50.3, 0.0, -49.7, vbn_band[1])
+
+    # VG and VREP up both edges; the left VREP line only mirrors the right one
+    d.box("m2", -VG_U - 0.3, vg_bus[0], -14.0, vg_bus[1])
+    d.stack(-VG_U - 0.3, vg_bus[0], -VG_U + 0.3, vg_bus[1], "m2", "m3", [sink])
+    d.box("m2", dec_right - 1.0, dec_band[0], VG_U + 0.3, dec_band[1])
+    d.stack(VG_U - 0.3, dec_band[0], VG_U + 0.3, dec_band[1], "m2", "m3", "decoupling gate")
+
+    # REPLICA LOAD
+    res_x0, res_y = 36.0, 17.0
+    low, high = res_across(d, res_x0, res_y, REP_RES_W, REP_RES_L)
+    d.stack(*low, "li", "m1", [rep])
+    d.box("m1", low[0], 0.5, low[0] + 0.6, low[3])
+    d.stack(*high, "li", "m1", [rep])
+    d.stack(high[2] - 0.6, low[1], high[2], low[3], "m1", "m2", [rep])
+    d.box("m2", high[2] - 0.6, low[1], VREP_U + 0.3, low[3])
+    d.stack(VREP_U - 0.3, low[1], VREP_U + 0.3, low[3], "m2", "m3", [rep])
+
+    # HOLD CAPACITORS, P N N P
+    y = 29.0
+    rows = []
+    for net in ("DCP", "DCN", "DCN", "DCP"):
+        d.tap(-FRAME_U, y - 1.4, FRAME_U + 1.0, y - 0.95, current="substrate tap")
+        d.stack(-FRAME_U, y - 1.4, FRAME_U + 1.0, y - 0.95, "li", "m1", "substrate tap")
+        units = {"A": (net, "VSS", "top", 2), "B": (net, "VSS", "top", 1)}
+        d.mos(0.0, y, CAP_W, CAP_L, "A" * (CAP_FINGERS // 2) + "B", units, "VSS", [],
+              rail_x=FRAME_U + 1.0)
+        rows.append(y)
+        y += CAP_W + 2.6
+    cap_top = y - 2.6
+
+    # SHIELD UNDER THE SEGN TRACKS
+    y_shield = cap_top + 1.2
+    d.tap(-FRAME_U, y_shield, FRAME_U + 1.0, y_shield + 0.45, current="substrate tap")
+    d.stack(-FRAME_U, y_shield, FRAME_U + 1.0, y_shield + 0.45, "li", "m1", "substrate tap")
+    d.stack(-FRAME_U, y_shield + 0.5, FRAME_U + 1.0, y_shield + 1.2, "m1", "m2", "shield")
+    d.box("m1", -FRAME_U, y_shield, FRAME_U + 1.0, y_shield + 1.2)
+    for x0 in (-FRAME_U - 1.0, FRAME_U):
+        d.box("m1", x0, y_vss - 0.05 if x0 < 0 else rows[0] - 1.4, x0 + 1.0, y_shield + 1.2)
+
+    # VREP WELL
+    tracks = [y_shield + 2.0 + TRACK_PITCH * k for k in range(7)]
+    ring_low = tracks[-1] + 0.8
+    bp0 = (ring_low + 0.85, ring_low + 1.25)
+    y_switch = bp0[1] + 1.2
+    y_chain = y_switch + SWITCH_FINGER + 1.6
+    bar = (y_switch + SWITCH_FINGER + 0.45, y_switch + SWITCH_FINGER + 0.85)
+    vg_band = (y_chain + CHAIN_W + 0.2, y_chain + CHAIN_W + 0.6)
+    y_replica = y_chain + 3.3
+    ring_high = y_replica + 2.1
+    top = ring_high + 2.0
+    levels = {"tracks": tracks, "bp0": bp0, "switch": y_switch, "chain": y_chain, "bar": bar,
+              "vg_band": vg_band, "top": top}
+    for sign in (-1, 1):
+        half(d, sign, levels)
+
+    # SEGN tracks rise in the channel at the axis
+    for k, x in enumerate(CHANNEL):
+        d.stack(x - 0.2, tracks[k] - 0.05, x + 0.2, tracks[k] + 0.35, "m2", "m3", "switch gate")
+        d.box("m3", x - 0.2, tracks[k] - 0.05, x + 0.2, top)
+        d.label("m3", "SEGN%d" % k, x, top - 0.3)
+
+    # replica halves; VREP line joins them across the axis
+    replica = {"A": ("VG", "VG", "top", 2), "B": ("VG", "VG", "top", 1)}
+    pattern = "A" * (REPLICA_FINGERS // 2) + "B"
+    width = REPLICA_FINGERS * (REPLICA_L + CD) + CD
+    for sign in (-1, 1):
+        d.mos(sign * (4.6 + width / 2), y_replica, CHAIN_W, REPLICA_L, pattern, replica, "VREP", [],
+              kind="p")
+    vrep = (y_replica - 1.4, y_replica - 0.9)
+    d.box("m1", -VREP_U - 0.3, vrep[0], VREP_U + 0.3, vrep[1])
+    replica_band = (y_replica + CHAIN_W + 0.2, y_replica + CHAIN_W + 0.6)
+    d.box("m2", -VG_U - 0.3, replica_band[0], VG_U + 0.3, replica_band[1])
+    for sign in (-1, 1):
+        d.stack(sign * VREP_U - 0.3, vrep[0], sign * VREP_U + 0.3, vrep[1], "m1", "m3",
+                [rep] if sign > 0 else "mirror of the VREP feed")
+        d.stack(sign * VG_U - 0.3, replica_band[0], sign * VG_U + 0.3, replica_band[1], "m2", "m3",
+                [rep])
+        d.box("m3", sign * VG_U - 0.2, vg_bus[0] if sign < 0 else dec_band[0], sign * VG_U + 0.2,
+              replica_band[1])
+        d.box("m3", sign * VREP_U - 0.2, low[1] if sign > 0 else y_hold - 0.3, sign * VREP_U + 0.2,
+              vrep[1])
+
+    # tap ring at VREP, met1 on its sides and top only, so that the switch lines cross its bottom
+    ring = RING_U + 0.45
+    for box in ((-ring, ring_low, -RING_U, ring_high + 0.45), (RING_U, ring_low, ring, ring_high + 0.45),
+                (-RING_U, ring_low, RING_U, ring_low + 0.45), (-RING_U, ring_high, RING_U, ring_high + 0.45)):
+        d.tap(*box, kind="n", current="well tap")
+    for x0 in (-ring, RING_U):
+        d.stack(x0, ring_low, x0 + 0.45, ring_high + 0.45, "li", "m1", "well tap")
+    d.stack(-RING_U + 0.3, ring_high, RING_U - 0.3, ring_high + 0.45, "li", "m1", "well tap")
+    d.box("m1", -ring, ring_high, ring, ring_high + 0.45)
+    d.box("nwell", -ring - 0.18, ring_low - 0.18, ring + 0.18, ring_high + 0.63)
+
+    # HOLD TRUNKS
+    for x in (-TRUNK_U, TRUNK_U):
+        d.box("m3", x - 0.25, y_hold - 0.3, x + 0.25, bar[1] + 0.1)
+
+    # PORT LABELS
+    d.label("m1", "VDD", 0.0, 1.5)
+    d.label("m1", "VSS", 0.0, y_shield + 0.85)
+    d.label("m3", "DCOC_ON", 0.0, 0.3)
+    d.label("m3", "VBN", -50.0, 0.3)
+    d.label("m3", "SNSP", -SENSE_U, top - 0.3)
+    d.label("m3", "SNSN", SENSE_U, top - 0.3)
+    return cell, d
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    layout = start()
+    cell, drawing = build(layout)
+    write(cell, out, drawing)
+    print("dcoc_lpf %.2f x %.2f um" % (cell.dbbox().width(), cell.dbbox().height()))
+
+
+if __name__ == "__main__":
+    main()
