@@ -12,7 +12,7 @@ EQ_W, EQ_L = 4.0, 0.15
 BIAS_L = 1.0
 MIRROR_FINGER = 5.0        # XMpd and XMpm, four fingers each
 SINK_FINGER = 10.0         # XMnd and XMsink, ten fingers each
-REF_FINGER = 4.7           # XMref, two fingers
+REF_FINGER = 9.4           # XMref, one finger like the schematic, since its model bin sets the replica current
 DEC_FINGER, DEC_L = 2.5, 5.0
 REP_RES_W, REP_RES_L = 1.0, 25.8
 
@@ -259,7 +259,7 @@ def build(layout):
     d.tap(-FRAME_U, y_vss + 0.05, -4.0, y_vss + 0.5, current="substrate tap")
     d.stack(-FRAME_U, y_vss - 0.05, -4.0, y_vss + 0.6, "li", "m1", "substrate tap")
     y_nmos = y_vss + 1.95
-    d.mos(-48.0, y_nmos, REF_FINGER, BIAS_L, "A", {"A": ("VBN", "pref", "top", 2)}, "VSS",
+    d.mos(-48.0, y_nmos, REF_FINGER, BIAS_L, "A", {"A": ("VBN", "pref", "top", 1)}, "VSS",
           ["pref"])
     ref_top = y_nmos + REF_FINGER
     vbn_band = (ref_top + 0.2, ref_top + 0.6)
@@ -271,12 +271,12 @@ def build(layout):
     vg_bus = (sink_top + 0.9, sink_top + 1.3)
 
     # bias wiring: pref and vlow on met3 risers
-    for x, a, b, current in ((-28.0, pref_band, pref_bus, [ref]), (-12.0, vlow_bus, vlow_band, [mirror])):
+    for x, a, b, current in ((-40.0, pref_band, pref_bus, [ref]), (-12.0, vlow_bus, vlow_band, [mirror])):
         for band in (a, b):
             d.stack(x - 0.3, band[0], x + 0.3, band[1], "m2", "m3", current)
         d.box("m3", x - 0.3, a[0], x + 0.3, b[1])
-    d.box("m2", -48.0 - 1.7, pref_bus[0], -28.0, pref_bus[1])
-    d.box("m2", -28.3, pref_band[0], -20.0, pref_band[1])
+    d.box("m2", -48.0, pref_bus[0], -40.0, pref_bus[1])
+    d.box("m2", -40.3, pref_band[0], -20.0, pref_band[1])
     d.box("m2", -15.0, vlow_bus[0], -11.7, vlow_bus[1])
     # VBN leaves through the bottom edge
     d.stack(-50.3, vbn_band[0], -49.7, vbn_band[1], "m2", "m3", "bias gate")
