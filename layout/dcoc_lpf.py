@@ -18,9 +18,10 @@ REP_RES_W, REP_RES_L = 1.0, 25.8
 
 # FLOORPLAN (um), x from the axis, P half on the left
 SEGMENT_GAP = 6.0          # between chain segments, with the switch under the gap
-CHAIN_START = 3.45         # inner edge of the base segment
+CHAIN_START = 3.85         # inner edge of the base segment
 CHANNEL = [-2.4 + 0.8 * k for k in range(7)]   # SEGN0..6 leave upwards on met3
-SENSE_U = 3.6
+GUARD_U = 3.1              # VSS line between the channel and each sense riser
+SENSE_U = 4.0
 RING_U = 72.3              # inner edge of the VREP tap ring sides
 VREP_U, VG_U, TRUNK_U = 74.5, 75.5, 78.0
 FRAME_U = 80.0             # VSS frame, met1 from 80 to 81
@@ -254,6 +255,12 @@ def build(layout):
         d.stack(trunk - 0.3, y_hold - 0.3, trunk + 0.3, y_hold + 0.3, "m3", "m4", hold)
         d.label("m3", net, trunk, y_hold)
 
+        # VSS plate under the run, so that the bias lines below couple to neither hold node
+        d.box("m3", sign * 1.7, y_hold - 0.5, sign * 73.8, y_hold + 0.5)
+        d.box("m2", sign * 1.7, y_hold - 1.05, sign * 73.8, y_hold - 0.65)
+        for u in (30.0, 60.0):
+            d.stack(sign * u - 0.3, y_hold - 1.05, sign * u + 0.3, 28.1, "m1", "m3", "shield")
+
     # SUBSTRATE: REFERENCE AND SINK
     y_vss = 12.0
     d.tap(-FRAME_U, y_vss + 0.05, -4.0, y_vss + 0.5, current="substrate tap")
@@ -336,6 +343,12 @@ def build(layout):
               "vg_band": vg_band, "top": top}
     for sign in (-1, 1):
         half(d, sign, levels)
+
+    # channel guards to VSS, one beside each sense riser
+    for sign in (-1, 1):
+        x = sign * GUARD_U
+        d.stack(x - 0.3, y_shield + 0.5, x + 0.3, y_shield + 1.2, "m2", "m3", "shield")
+        d.box("m3", x - 0.17, y_shield + 0.5, x + 0.17, top)
 
     # SEGN tracks rise in the channel at the axis
     for k, x in enumerate(CHANNEL):
