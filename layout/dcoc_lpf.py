@@ -12,7 +12,7 @@ EQ_W, EQ_L = 4.0, 0.15
 BIAS_L = 1.0
 MIRROR_FINGER = 5.0        # XMpd and XMpm, four fingers each
 SINK_FINGER = 10.0         # XMnd and XMsink, ten fingers each
-REF_FINGER = 9.4           # XMref, one finger like the schematic, since its model bin sets the replica current
+REF_FINGER = 9.4           # XMref, one finger as in the schematic, because its model bin sets the replica current
 DEC_FINGER, DEC_L = 2.5, 5.0
 REP_RES_W, REP_RES_L = 1.0, 25.8
 
@@ -290,7 +290,8 @@ def build(layout):
     d.box("m2", -50.3, vbn_band[0], -48.0, vbn_band[1])
     d.box("m3", -50.3, 0.0, -49.7, vbn_band[1])
 
-    # VG and VREP up both edges; the left VREP line only mirrors the right one
+    # VG and VREP up both edges
+    # The left VREP line carries nothing. It mirrors the right one beside the DCP trunk.
     d.box("m2", -VG_U - 0.3, vg_bus[0], -14.0, vg_bus[1])
     d.stack(-VG_U - 0.3, vg_bus[0], -VG_U + 0.3, vg_bus[1], "m2", "m3", [sink])
     d.box("m2", dec_right - 1.0, dec_band[0], VG_U + 0.3, dec_band[1])
@@ -356,7 +357,7 @@ def build(layout):
         d.box("m3", x - 0.2, tracks[k] - 0.05, x + 0.2, top)
         d.label("m3", "SEGN%d" % k, x, top - 0.3)
 
-    # replica halves; VREP line joins them across the axis
+    # replica halves, joined across the axis by the VREP line
     replica = {"A": ("VG", "VG", "top", 2), "B": ("VG", "VG", "top", 1)}
     pattern = "A" * (REPLICA_FINGERS // 2) + "B"
     width = REPLICA_FINGERS * (REPLICA_L + CD) + CD
