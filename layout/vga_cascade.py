@@ -7,7 +7,8 @@ from devices import CD, HEAD, METALS, Drawing, start, write
 # DEVICE SIZES (um)
 # Pairs as units of two fingers a side. G1 fingers of 2.085 um, contacted at both ends, keep
 # the gate resistance near 5 ohm a side.
-PAIR_UNITS, PAIR_L, PAIR_FINGER = 12, 0.15, 2.085   # G1 and G2
+PAIR_UNITS, PAIR_L, PAIR_FINGER = 12, 0.15, 2.085   # G1
+G2_UNITS, G2_FINGER = 4, 6.25                        # long fingers keep X light
 FB_UNITS, FB_L, FB_FINGER = 4, 0.15, 0.625          # Gf
 AUX_UNITS, AUX_L, AUX_FINGER = 4, 0.3, 5.0          # DCOC aux pair
 TAIL_FINGERS, TAIL_L, TAIL_FINGER = 20, 0.5, 15  # XT1 and XT2 each, XDS is one more finger
@@ -114,7 +115,7 @@ def build_cell(layout):
                                       both_ends=False)
     y_fb = (lines["FBP"][0], lines["FBN"][1])
     y = top + 0.5
-    top, *_ = d.mirrored_pair(y, PAIR_FINGER, PAIR_L, PAIR_UNITS, ("xp", "xn"), ("OUTN", "OUTP"), "s2", RING, "ABA",
+    top, *_ = d.mirrored_pair(y, G2_FINGER, PAIR_L, G2_UNITS, ("xp", "xn"), ("OUTN", "OUTP"), "s2", RING, "ABA",
                               both_ends=False)
     y = top + 1.0
 

@@ -21,9 +21,9 @@ XD1N xn VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=3.125 l=1 ad=0.9063 as=0.9063 pd
 * SECOND STAGE G2
 XRO1 VDD OUTP VSS sky130_fd_pr__res_high_po w=6 l=7.96
 XRO2 VDD OUTN VSS sky130_fd_pr__res_high_po w=6 l=7.96
-* same as G1
-XG2P OUTN xp s2 VSS sky130_fd_pr__nfet_01v8 w=2.085 l=0.15 ad=0.6047 as=0.6047 pd=4.75 ps=4.75 m=24
-XG2N OUTP xn s2 VSS sky130_fd_pr__nfet_01v8 w=2.085 l=0.15 ad=0.6047 as=0.6047 pd=4.75 ps=4.75 m=24
+* same size as G1, in long fingers since its gate resistance adds little noise
+XG2P OUTN xp s2 VSS sky130_fd_pr__nfet_01v8 w=6.25 l=0.15 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 m=8
+XG2N OUTP xn s2 VSS sky130_fd_pr__nfet_01v8 w=6.25 l=0.15 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 m=8
 XT2 s2 ISIG VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=20
 XD2P OUTP VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=3.125 l=1 ad=0.9063 as=0.9063 pd=6.83 ps=6.83 m=4
 XD2N OUTN VDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=3.125 l=1 ad=0.9063 as=0.9063 pd=6.83 ps=6.83 m=4
@@ -47,7 +47,7 @@ XTA sa VBDC VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=
 * END DUMMIES
 * One finger at each end of a pair's diffusion, gate on VSS, both sides on the pair's source
 XDM1 s1 VSS s1 VSS sky130_fd_pr__nfet_01v8 w=2.085 l=0.15 ad=0.6047 as=0.6047 pd=4.75 ps=4.75 m=2
-XDM2 s2 VSS s2 VSS sky130_fd_pr__nfet_01v8 w=2.085 l=0.15 ad=0.6047 as=0.6047 pd=4.75 ps=4.75 m=2
+XDM2 s2 VSS s2 VSS sky130_fd_pr__nfet_01v8 w=6.25 l=0.15 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 m=2
 XDMF sf VSS sf VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.1813 as=0.1813 pd=1.83 ps=1.83 m=2
 XDMA sa VSS sa VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
 
