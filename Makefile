@@ -4,7 +4,7 @@ CONFIG := signoff/nelcellvga.toml
 CORNER ?= tt
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
-.PHONY: all cosim layout prbs test unit signoff setup eye eye-mismatch crossings op rails dr7 modes \
+.PHONY: all cosim layout prbs test unit signoff setup eye eye-mismatch crossings op rails dr7 modes budget noise-table \
 	model seq flow eye-codes plots datasheet clean
 
 all: cosim layout
@@ -109,6 +109,27 @@ modes: all
 		$(SIGNOFF_SIM) offset --corner tt --samples 0 $$(echo $$mode | sed 's/^/--at /; s/+/ --at /g') \
 			--out build/modes/$$(echo $$mode | tr '=.+' '__-') | grep "^offset"; \
 	done
+
+# Cost of the drawn leaves: gain, bandwidth and offset with gc_bias, out_buf and dcoc_lpf
+# extracted against the same macro with those three as schematics (cascade extracted in both).
+BUDGET := build/budget
+BUDGET_JOBS ?= $$(nproc)
+
+budget: all
+	mkdir -p $(BUDGET)
+	awk 'BEGIN{RS="";ORS="\n\n"} !/^\[\[cell\]\]\nname = "(gc_bias|out_buf|dcoc_lpf)"/' \
+		$(CONFIG) > $(BUDGET)/schematic_leaves.toml
+	for config in $(CONFIG) $(BUDGET)/schematic_leaves.toml; do \
+		name=$$(basename $$config .toml); \
+		signoff sim $$config ac offset --corner $(FIVE_CORNERS) --out $(BUDGET)/$$name -j $(BUDGET_JOBS) \
+			| grep "^row"; \
+	done
+
+# Input-referred noise of each device at 100 MHz, tt, on the schematic, whose device names
+# the extraction renumbers
+noise-table: all
+	$(SIGNOFF_SIM) noise_table --corner tt --at igc=100u --schematic --out build/noise_table
+	cat build/noise_table/spec/noise_table/tt*/noise_table.md
 
 # MODEL AND LOGIC
 # The model bench fits the model to the block benches and compares it with the transistors.

@@ -133,8 +133,12 @@ code on FL.
 | hand-over | FL from rising edge HOLD + 3, or HOLD + 4 when EN meets the first flop's setup window |
 | FL changes while running | the new code from the next rising edge |
 
-With CLK at 100 MHz and EN at least a setup time ahead of an edge, the hand-over comes
-(HOLD + 3) x 10 ns after the first edge that EN meets. The residual output offset meets
+Edge 1 is the first rising edge that EN meets. With EN at least a setup time ahead of it, the
+pin code loads on edge HOLD + 3, which is (HOLD + 2) clock periods after edge 1; with EN in
+the setup window it loads one edge later. At 100 MHz the hand-over therefore comes
+(HOLD + 2) x 10 ns to (HOLD + 3) x 10 ns after that first edge, as the seq bench checks with its
+exact-edge case (EN 5 ns before an edge, pin code on edge HOLD + 3 itself) and its window case
+(EN 1 ps before an edge). The residual output offset meets
 30 mV at 2 us after EN with HOLD of 10 or more. With HOLD = 0 the loop hands over before it has
 acquired, and at ss_cold the worst tt mismatch sample stays above 30 mV (doc/runs.md).
 
