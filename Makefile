@@ -63,7 +63,7 @@ setup:
 # The whole circuit passing PRBS7 at the typical corner, with its eye plot.
 eye: setup all
 	$(SIGNOFF_SIM) eye --corner tt --out build/eye
-	python3 tools/plot.py eye build/eye/spec/eye/tt/eye.txt doc/eye_tt.png
+	python3 tools/plot.py eye build/eye/spec/eye/tt/eye.txt build/eye/eye_tt.png
 
 # RECORDED RUNS
 # signoff draws mismatch only for rows with samples, and the eye rows have none, so this run
@@ -152,6 +152,7 @@ eye-codes: all
 FIVE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 plots: eye
+	cp build/eye/eye_tt.png doc/eye_tt.png
 	$(SIGNOFF_SIM) ac --corner tt --out build/gain
 	python3 tools/plot.py gain build/gain/spec/ac doc/gain_tt.png
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/vga_cascade.gds doc/layout_cascade.png

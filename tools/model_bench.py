@@ -412,6 +412,8 @@ def main():
         print(f"gain_{point}u_model_db = {need(model, f'gain_{point}u'):.3f}")
     print(f"cell_fit_db = {fit_error:.3f}")
     print(f"gain_err_db = {gain_error(model, macro):.3f}")
+    # I_gc where the line of the tail law meets its clamp
+    print(f"knee_ua = {(values['gc_top'] - values['gc_floor']) / values['gc_k'] * 1e6:.1f}")
 
     # FOR THE RECORD
     # No row reads these, so a response without a corner is reported and the bench goes on.

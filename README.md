@@ -83,12 +83,15 @@ labelled so.
 
 The model bench fits the real-number model (model/) to block runs of gc_bias, vga_cell,
 out_buf and dcoc_lpf at I_gc points other than the five where it compares the model's gain
-with the macro on transistors, so the agreement is a test. The sequencer's testbench runs
+with the macro on transistors. The model's form was revised once after the first
+comparison with the transistors (cell 1 given its own ratio, the knee rounded), so the
+comparison is no longer blind to the points it was first checked on. The sequencer's testbench runs
 around the model, so it checks the RTL that the model shares with the hardware.
 
 ## Running it
 
-The main job, the whole circuit passing 1 Gb/s PRBS7 at the typical corner with its eye plot:
+The main job, the whole circuit passing 1 Gb/s PRBS7 at the typical corner with its eye plot
+(build/eye/eye_tt.png; `make datasheet` refreshes the plots in doc/):
 
     make eye
 

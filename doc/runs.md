@@ -48,17 +48,6 @@ I_gc points. Power and eye_typ are held at tt alone, so their figures here are f
 Nothing misses at any crossing. The closest figures are fl_slow at 187 kHz and fl_fast at
 3.2 MHz (ff_hot_lowv_highr, where T0 is lowest) and the headroom at ss_hot_lowr.
 
-DC-offset loop at the crossings (stab_dcoc, schematic cascade with the tails of the first
-re-size, before the diode and tail fingers took one width):
-
-| crossing | T0 | crossover | phase margin | correction range |
-|---|---|---|---|---|
-| ss_cold_lowr | 50.7 | 4.94 MHz | 90.1 deg | 91 mV |
-| ss_hot_lowr | 64.7 | 6.86 MHz | 89.5 deg | 121 mV |
-| ff_hot_lowv_lowr | 37.9 | 4.15 MHz | 90.8 deg | 121 mV |
-| ff_hot_lowv_highr | 34.8 | 3.05 MHz | 91.1 deg | 109 mV |
-| ff_hot_highr | 39.4 | 3.88 MHz | 90.8 deg | 105 mV |
-
 ## DC-offset loop at the corners (stab_dcoc)
 
 T0 is read at 1 kHz with the loop broken at DCP/DCN at code 7. The correction range is the
@@ -259,6 +248,8 @@ fault_logic (release from the first synchroniser flop) fails 15 checks.
 Stock OpenROAD-flow-scripts on sky130hd, 60 x 60 um die at 46 % use, 10 ns clock, CORNERS
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), hold margin 0.1 ns, then OpenSTA one
 corner at a time on 6_final.v and 6_final.spef with a 5 % derate. About 70 s on two cores.
+Both corners are timed on the one SPEF that OpenRCX writes at the nominal RC corner, so the
+wire parasitics do not follow the slow and fast corners; only the cells and the derate do.
 
 | figure | value |
 |---|---|
