@@ -3,11 +3,13 @@ import sys
 from devices import HEAD, Drawing, snap, start, write
 
 # DEVICE SIZES (um)
-PAIR_FINGERS, PAIR_L, PAIR_FINGER = 8, 0.15, 1.5    # M1 and M2, each side
+PAIR_UNITS, PAIR_L, PAIR_FINGER = 4, 0.15, 1.5      # M1 and M2, two-finger units a side
 SF_FINGERS, SF_L, SF_FINGER = 4, 0.15, 10.0         # M4 and M5, each side
 SF_SD = 0.6            # wide follower diffusions take a 0.5 um met1 strip
-SINK_L, SINK_FINGER = 1.0, 5.0                      # M3, M6 and M7
-SINK_ROWS = 10
+SINK_L, SINK_FINGER = 1.0, 10.0                     # M3, M6 and M7
+SINK_UNITS = 5         # two-finger units of M6 and of M7 in each output row
+OUT_ROWS, TAIL_ROWS = 5, 2
+DRAIN_CONTACTS = 2
 LOAD_W, LOAD_L = 4, 3.7
 DUMMY_LOAD_W = 2
 LOAD_X, DUMMY_X = 2.5, 6.5     # centres from the cell axis
@@ -19,9 +21,11 @@ RAIL_X = RING + 0.6    # sink sources run out to the ring
 SUPPLY_X = (15.5, 17.5)    # met1 columns that bring VDD down to the followers
 
 # Vertical met3 trunks, x from the cell axis, P on the left.
+# OUT trunks stand on a source column of the sink rows, clear of the drain vias.
 TRUNKS = {
-    "SNSP": [-3.0], "SNSN": [3.0], "OUTP": [-6.0], "OUTN": [6.0],
-    "TAIL": [-9.0, 9.0], "VBN": [-12.0, 12.0],
+    "SNSP": [-4.0], "SNSN": [4.0], "OUTP": [-2.6], "OUTN": [2.6],
+    "INP": [-2.0], "INN": [2.0],     # straps from bottom to top gates of the pair
+    "TAIL": [-14.5, 14.5], "VBN": [-17.0, 17.0],
 }
 BOTTOM_PINS = ["OUTP", "OUTN", "VBN"]
 TOP_PINS = ["SNSP", "SNSN"]
@@ -48,7 +52,8 @@ def line(d, net, y0, y1, x0, x1, layer="m2"):
 
 
 # FINGER ROW
-def row(d, x_center, yb, finger, length, sd, regions, fingers, up, ends, reach, buses=None, split=False):
+def row(d, x_center, yb, finger, length, sd, regions, fingers, up, ends, reach, buses=None, split=False,
+        drain_contacts=None):
     """One diffusion of single fingers, dummies included.
 
     regions: net of every source and drain, one more than the fingers. fingers: (gate,
@@ -57,7 +62,7 @@ def row(d, x_center, yb, finger, length, sd, regions, fingers, up, ends, reach, 
     net -> bands ("top", "bottom") where its bars are contacted. buses: net -> (y0, y1) of
     the met2 bus where its rising strips drop a via1. split: rising strips take the upper
     half of the contacts and falling ones the lower half, which keeps drain and source
-    met1 apart.
+    met1 apart. drain_contacts: rising strips keep only that many of their top contacts.
     """
     buses = buses or {}
     pitch = length + sd
@@ -118,6 +123,8 @@ def row(d, x_center, yb, finger, length, sd, regions, fingers, up, ends, reach, 
     centre_y = yb + finger / 2
     for k, (cx, net) in enumerate(zip(centres, regions)):
         picked = [cy for cy in contacts if not split or (cy + 0.085 > centre_y) == (net in up)]
+        if drain_contacts and net in up:
+            picked = picked[-drain_contacts:]
         touched = picked if split and net in up else contacts
         for cy in touched:
             d.box("licon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
@@ -180,39 +187,47 @@ def build(layout):
     y = 7.0
 
     # SINK ARRAY
-    # M3 (T), M6 (P) and M7 (N) in one array, each row P/N symmetric about the axis, with a
-    # dummy finger at each end. TAIL runs between the output buses, and their order swaps
-    # from row to row, so OUTP and OUTN see the same crossings over the whole array.
-    sinks = {"P": ("OUTP", "VBN", "VSS"), "N": ("OUTN", "VBN", "VSS"), "T": ("TAIL", "VBN", "VSS")}
-    pattern = "PNT" * 4 + "PN"
-    fingers = [(None, None)]
-    regions = ["VSS", "VSS"]
-    for unit in pattern:
-        fingers += [("VBN", sinks[unit])] * 2
-        regions += [sinks[unit][0], "VSS"]
-    fingers.append((None, None))
-    regions.append("VSS")
-    for k in range(SINK_ROWS):
+    # Two rows of M3, then the output rows with M6 on the left and M7 mirrored on the right.
+    # Gates are contacted below the diffusion, so the drains rise straight into a bus that
+    # spans only their own half and no bias line runs beside OUTP or OUTN.
+    m3 = ("TAIL", "VBN", "VSS")
+    m6 = ("OUTP", "VBN", "VSS")
+    m7 = ("OUTN", "VBN", "VSS")
+    halves = {"OUTP": m6, "OUTN": m7}
+    for k in range(TAIL_ROWS + OUT_ROWS):
+        if k < TAIL_ROWS:
+            devices = [m3] * (4 * SINK_UNITS)
+        else:
+            devices = [m6] * (2 * SINK_UNITS) + [m7] * (2 * SINK_UNITS)
+        fingers = [(None, None)] + [("VBN", device) for device in devices] + [(None, None)]
+        regions = ["VSS", "VSS"]
+        for device in devices[::2]:
+            regions += [device[0], "VSS"]
+        regions.append("VSS")
+        drains = sorted(set(device[0] for device in devices))
+
         d.tap(-RING, y, RING, y + 0.6)
         d.stack(-RING, y, RING, y + 0.6, "li", "m1", "substrate tap")
         d.box("m1", -RAIL_X, y, RAIL_X, y + 1.4)
         yb = y + 2.3
         yt = yb + SINK_FINGER
-        order = ["OUTP", "TAIL", "OUTN"] if k % 2 == 0 else ["OUTN", "TAIL", "OUTP"]
-        buses = {net: (yt + 1.2 + 1.1 * n, yt + 1.6 + 1.1 * n) for n, net in enumerate(order)}
-        reach = {net: bus[1] for net, bus in buses.items()}
+        bus = (yt + 1.2, yt + 1.6)
+        reach = {net: bus[1] for net in drains}
         reach["VSS"] = y
-        x0, x1, _, _ = row(d, 0.0, yb, SINK_FINGER, SINK_L, 0.3, regions, fingers, set(order),
-                           {"VBN": ["top"]}, reach, buses, split=True)
-        for net, bus in buses.items():
-            line(d, net, *bus, x0, x1)
-            drains = {triple: 2 * pattern.count(unit) for unit, triple in sinks.items() if triple[0] == net}
-            land(d, net, *bus, 1.0, "m2", d.finger_terms(drains, len(TRUNKS[net])))
-        y = buses[order[-1]][1] + 0.5
+        _, _, centres, _ = row(d, 0.0, yb, SINK_FINGER, SINK_L, 0.3, regions, fingers, set(drains),
+                               {"VBN": ["bottom"]}, reach, {net: bus for net in drains}, split=True,
+                               drain_contacts=DRAIN_CONTACTS)
+        for net in drains:
+            columns = [cx for cx, region in zip(centres, regions) if region == net]
+            line(d, net, *bus, columns[0] - 0.15, columns[-1] + 0.15)
+            count = sum(1 for device in devices if device[0] == net)
+            device = m3 if net == "TAIL" else halves[net]
+            land(d, net, *bus, 0.8, "m2", d.finger_terms({device: count}, len(TRUNKS[net])))
+        y = bus[1] + 0.5
     y_array = y
 
     # FOLLOWERS
-    # M4 then M5, mirrored about the axis, gates contacted at both ends. Drains rise into a
+    # M4 then M5, mirrored about the axis, gates contacted at the top. Drains rise into a
     # VDD strap and sources fall into one collector a side, so neither current crosses a via
     # before the output trunk.
     d.tap(-RING, y, RING, y + 0.6)
@@ -224,50 +239,27 @@ def build(layout):
     fingers = [(None, None)] + [("SNSP", m4)] * SF_FINGERS + [("SNSN", m5)] * SF_FINGERS + [(None, None)]
     regions = ["VDD", "VDD", "OUTP", "VDD", "OUTP", "VDD", "OUTN", "VDD", "OUTN", "VDD", "VDD"]
     reach = {"VDD": strap[0] + 0.5, "OUTP": collector[0], "OUTN": collector[0]}
-    ends = {"SNSP": ["top", "bottom"], "SNSN": ["top", "bottom"]}
+    ends = {"SNSP": ["top"], "SNSN": ["top"]}
     _, _, centres, _ = row(d, 0.0, yb, SF_FINGER, SF_L, SF_SD, regions, fingers, {"VDD"}, ends, reach)
     for net, device, side in (("OUTP", m4, -1), ("OUTN", m5, 1)):
         inner = min(abs(cx) for cx, region in zip(centres, regions) if region == net) - 0.25
         outer = abs(TRUNKS[net][0]) + 1.0
         d.box("m1", side * inner, collector[0], side * outer, collector[1])
-        land(d, net, *collector, 1.0, "m1", [({"d": device[0], "g": device[1], "s": device[2]}, 1.0)])
+        land(d, net, *collector, 0.8, "m1", [({"d": device[0], "g": device[1], "s": device[2]}, 1.0)])
     d.box("m1", -SUPPLY_X[1], strap[0], SUPPLY_X[1], strap[1])
     y_strap = strap[0]
     y = strap[1] + 0.5
 
     # CML PAIR
-    # M1 (A, gates on top) and M2 (B, gates below) as AABBBBAA in two-finger units, one
-    # dummy finger at each end on the tail diffusion.
-    # The collector and the first bus keep 0.6 um from the gate lines, so INP and INN see
-    # the same neighbours although one is contacted above and the other below.
+    # M1 (A) and M2 (B) on one diffusion with an end dummy at each side, the right half the
+    # mirror of the left, gates contacted at both ends.
     d.tap(-RING, y, RING, y + 0.6)
-    yb = y + 3.2
-    collector = (yb - 2.2, yb - 1.2)
-    yt = yb + PAIR_FINGER
-    buses = {"SNSN": (yt + 1.2, yt + 1.6), "SNSP": (yt + 2.3, yt + 2.7)}
     m1 = ("SNSN", "INP", "TAIL")
     m2 = ("SNSP", "INN", "TAIL")
-    order = "AABBBBAA"
-    fingers = [(None, None)]
-    regions = ["TAIL", "TAIL"]
-    for unit in order:
-        gate, triple = ("INP", m1) if unit == "A" else ("INN", m2)
-        fingers += [(gate, triple)] * 2
-        regions += [triple[0], "TAIL"]
-    fingers.append((None, None))
-    regions.append("TAIL")
-    reach = {"SNSN": buses["SNSN"][1], "SNSP": buses["SNSP"][1], "TAIL": collector[0]}
-    ends = {"INP": ["top"], "INN": ["bottom"]}
-    x0, x1, _, _ = row(d, 0.0, yb, PAIR_FINGER, PAIR_L, 0.3, regions, fingers, {"SNSN", "SNSP"},
-                       ends, reach, buses, split=True)
-    for net, triple in (("SNSN", m1), ("SNSP", m2)):
-        line(d, net, *buses[net], x0, x1)
-        land(d, net, *buses[net], 1.0, "m2", [({"d": triple[0], "g": triple[1], "s": triple[2]}, 1.0)])
-    y_inputs = {"INP": yt + 0.4, "INN": yb - 0.4}
-    tail_x = abs(TRUNKS["TAIL"][0]) + 1.0
-    d.box("m1", -tail_x, collector[0], tail_x, collector[1])
-    land(d, "TAIL", *collector, 1.0, "m1", [({"d": "TAIL"}, 0.5)])
-    y = buses["SNSP"][1] + 0.5
+    top, lines, _ = d.mirrored_pair(y + 1.1, PAIR_FINGER, PAIR_L, PAIR_UNITS, ("INP", "INN"),
+                                    ("SNSN", "SNSP"), "TAIL", RING, "ABA")
+    y_inputs = {net: lines[net][0] for net in ("INP", "INN")}
+    y = top + 0.5
 
     # LOADS
     # RN (SNSP) left and RP (SNSN) right between dummies whose heads both sit on VDD.
