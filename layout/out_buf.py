@@ -180,6 +180,7 @@ def row(d, x_center, yb, finger, length, sd, regions, fingers, up, ends, reach, 
 def build(layout):
     cell = layout.create_cell("out_buf")
     d = Drawing(cell, {net: list(xs) for net, xs in TRUNKS.items()}, EDGE, BOTTOM_PINS)
+    d.bus_pad = (0.2, 0.6)    # two via2 where a pair bus drops to its trunk
 
     # VSS RAIL AND BOTTOM OF THE RING
     d.box("m1", -HALF, 0.5, HALF, 6.5)
