@@ -377,10 +377,11 @@ class Drawing:
         return {"up": ((x_min, -0.3), (0.3, x_max)), "across": ((x_min, 0.15), (-0.15, x_max))}
 
     def mirrored_pair(self, y, finger, length, units, gates, drains, source, tie_x, jumps="ABA",
-                      both_ends=True):
+                      both_ends=True, gate_contacts=2):
         """Interdigitated pair on one diffusion, an end dummy at each side, its P half mirrored
         into the N half. A (gates[0], drains[0]) and B swap places under the mirror. Gates are
-        contacted at both ends, or at the top only. Lines swap levels at the axis, with the net named in jumps
+        contacted at both ends, or at the top only, with two or three poly contacts a bar end.
+        Lines swap levels at the axis, with the net named in jumps
         riding met3 at the top gates, the bottom gates and the drain buses. Returns the top of
         the row, the y of each gate net's top line in the left and the right half, and the
         bottom of the diffusion."""
@@ -395,6 +396,13 @@ class Drawing:
         contacts = [first + i * 0.36 for i in range(count)]
         middle_y = yb + finger / 2
         nets = {"A": (gates[0], drains[0]), "B": (gates[1], drains[1])}
+
+        # GATE BARS
+        # Distances from the diffusion edge. Three contacts bring the bar in to 0.14 um, the
+        # poly contact still 0.22 um clear of the diffusion.
+        bar_y = (0.25, 0.89) if gate_contacts == 2 else (0.14, 1.12)
+        licon_y = [bar_y[0] + 0.08 + 0.34 * k for k in range(gate_contacts)]
+        li_band = (bar_y[0], licon_y[-1] + 0.25)
         triple = {u: (nets[u][1], nets[u][0], source) for u in "AB"}
         for u in "AB":
             self.fingers[triple[u]] = self.fingers.get(triple[u], 0) + 2 * units
@@ -428,26 +436,27 @@ class Drawing:
             for cy in (yt + 0.33, yt + 0.67):
                 self.box("licon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
             self.box("li", min(cx - 0.085, s * tie_x), yt + 0.25, max(cx + 0.085, s * tie_x), yt + 0.92)
-        self.box("npc", x0 - 0.1, yt + 0.225, x1 + 0.1, yt + 0.945)
+        self.box("npc", x0 - 0.1, yt + min(0.225, bar_y[0] - 0.02), x1 + 0.1, yt + max(0.945, bar_y[1] + 0.05))
         if both_ends:
-            self.box("npc", x0, yb - 0.945, x1, yb - 0.225)
+            self.box("npc", x0, yb - bar_y[1] - 0.05, x1, yb - bar_y[0] + 0.02)
 
         # UNITS
         columns = [(x0 + CD / 2, {}), (x1 - CD / 2, {})]
         for i, u in enumerate(pattern):
             xd = xs[i] + pitch
-            bands = [(yt + 0.25, yt + 0.89)] + ([(yb - 0.89, yb - 0.25)] if both_ends else [])
+            bands = [(yt + bar_y[0], yt + bar_y[1])] + ([(yb - bar_y[1], yb - bar_y[0])] if both_ends else [])
             for fx in (xs[i] + CD / 2, xd + CD / 2):
-                self.box("poly", fx, bands[-1][0] if both_ends else yb - 0.13, fx + length, yt + 0.89)
+                self.box("poly", fx, bands[-1][0] if both_ends else yb - 0.13, fx + length, max(yt + 0.89, bands[0][1]))
             for band in bands:
                 self.box("poly", xs[i] + CD / 2, band[0], xd + CD / 2 + length, band[1])
-                for cy in ((band[0] + 0.08, band[0] + 0.42) if band[0] > yt else (band[0] + 0.05, band[0] + 0.39)):
+                for k in range(gate_contacts):
+                    cy = yt + licon_y[k] if band[0] > yt else yb - licon_y[k] - 0.17
                     self.box("licon", xd - 0.085, cy, xd + 0.085, cy + 0.17)
 
             # top gate contact beside the drain strip, on the outer source column
             xm = xs[i] if xd < 0 else xs[i + 1]
             line_y = top_lines[0 if level(u, xd) else 1]
-            self.box("li", min(xm, xd) - 0.085, yt + 0.25, max(xm, xd) + 0.085, yt + 0.92)
+            self.box("li", min(xm, xd) - 0.085, yt + li_band[0], max(xm, xd) + 0.085, yt + li_band[1])
             self.box("mcon", xm - 0.085, yt + 0.50, xm + 0.085, yt + 0.67)
             self.box("m1", xm - 0.13, yt + 0.28, xm + 0.13, max(yt + 0.73, line_y + 0.16))
             self.box("via1", xm - 0.075, line_y - 0.075, xm + 0.075, line_y + 0.075)
@@ -456,7 +465,7 @@ class Drawing:
             # bottom gate contact under the drain
             line_y = bottom_lines[0 if level(u, xd) else 1]
             if both_ends:
-                self.box("li", xd - 0.085, yb - 0.92, xd + 0.085, yb - 0.25)
+                self.box("li", xd - 0.085, yb - li_band[1], xd + 0.085, yb - li_band[0])
                 self.box("mcon", xd - 0.085, yb - 0.67, xd + 0.085, yb - 0.50)
                 self.box("m1", xd - 0.13, min(yb - 0.73, line_y - 0.16), xd + 0.13, yb - 0.28)
                 self.box("via1", xd - 0.075, line_y - 0.075, xd + 0.075, line_y + 0.075)

@@ -5,8 +5,8 @@ import klayout.db as db
 from devices import CD, HEAD, METALS, Drawing, start, write
 
 # DEVICE SIZES (um)
-# Pairs as units of two fingers a side. G1 fingers of 2.085 um, contacted at both ends, keep
-# the gate resistance near 5 ohm a side.
+# Pairs as units of two fingers a side. G1 fingers of 2.085 um, contacted at both ends through
+# three poly contacts a bar, keep the gate resistance near 6 ohm a side.
 PAIR_UNITS, PAIR_L, PAIR_FINGER = 12, 0.15, 2.085   # G1
 G2_UNITS, G2_FINGER = 4, 6.25                        # long fingers keep X light
 FB_UNITS, FB_L, FB_FINGER = 4, 0.15, 0.625          # Gf
@@ -107,7 +107,8 @@ def build_cell(layout):
     top, *_ = d.mirrored_pair(y, AUX_FINGER, AUX_L, AUX_UNITS, ("DCP", "DCN"), ("xp", "xn"), "sa", RING, "ABA",
                               both_ends=False)
     y = top + 0.5
-    top, lines, yb = d.mirrored_pair(y, PAIR_FINGER, PAIR_L, PAIR_UNITS, ("INP", "INN"), ("xn", "xp"), "s1", RING, "ABA")
+    top, lines, yb = d.mirrored_pair(y, PAIR_FINGER, PAIR_L, PAIR_UNITS, ("INP", "INN"), ("xn", "xp"), "s1", RING, "ABA",
+                                       gate_contacts=3)
     y_in = (lines["INP"][0], lines["INN"][0])
     y_exit = (yb + 0.95, yb + 1.75)    # OUT leaves over the G1 diffusion
     y = top + 0.5
