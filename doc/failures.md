@@ -117,6 +117,56 @@ constant-gm current through resistors 14 % low, and was the worst case for every
   wide. The 1 uA gain moved 0.57 dB. met4 now covers the rail, the pin sits at the middle and
   the ring sides run to the cell edge over the source rows, which leaves 0.09 dB.
 
+## Cascade redrawn to the layout rules
+
+Figures from `signoff run signoff/vga_cascade.toml` on the extracted cell, C only, unless a line
+says otherwise.
+
+- **One via a side on the tail paths (EM 2.5 of the limit, ff_hot).** Each source line met its
+  met3 trunk through one via1 and one via2. Source lines are now 1 um tall with three via1 and
+  two via2 at each trunk, and drain buses drop through two via2, which leaves 0.83.
+- **Dump drains at 2.3 of the via1 limit once the lowest gain was checked.** At I_gc = 1 uA the
+  dumps carry most of the tail, 0.66 mA each at ff_hot, through one via1 a device. The dumps
+  are now four fingers of 3.125 um with two via1 a drain strip on 0.72 um buses, and the X load
+  heads take a 1.2 um wide via1 array.
+- **Bus vias counted against the drop pad around them.** A drain strip's via1 that falls inside
+  a trunk's drop pad was charged with the whole bus current (1.24 of the limit). Each bus via
+  is now mapped on its own, so it is checked with its own strip's current.
+- **X nodes at 68 fF after the first mirrored drawing** (31.4 fF before). The first pattern
+  maximised A-B boundaries, every pair was gated from both ends and G2 had 24 short fingers a
+  side. Attempts, X wiring each: fewest boundaries with runs of at most four units and wider
+  gate-line spacing, 65.8 fF; gates of G2, Gf and the aux pair at the top only, 55.5 fF; G2 in
+  eight fingers of 6.25 um, 48.7 fF; G1 bars with three contacts, 49.0 fF. Per-row extraction
+  of single rows shows every mirrored pair adding 1.5 to 3.7 fF of xp-xn coupling, spread over
+  the drain strips at each A-B boundary, the twisted buses and the gate patches, and G1 alone
+  adds 3.7 fF because its short fingers triple the drain strips. Wider bus and gate-line
+  spacing moved it by under 1 fF. Left open at 49.0 fF, with the worst cascade bandwidth at
+  1067 MHz against 1259 MHz before.
+- **P/N couplings 30 to 100 % apart after the first mirrored drawing.** DCP and DCN had the bias
+  trunks as different neighbours, VDUMP ran beside the xp dump bus only, and the OUT exits ran
+  at different heights over G1. DCP and DCN now stand outside a VSS shield trunk each, the dump
+  gates take the bottom band with a VSS shield under and over the buses, and the exits swap
+  levels at the axis. What is left is INN-OUTN 0.51 fF against INP-OUTP 0.37 fF (27.7 %).
+  Attempts: OUTP on the met3 jog, 31.8 %; exits started clear of the input lines, 31.8 %;
+  OUTN on the jog, 28.0 %; a met2 plate on s1 under the jog, 26.2 %; the G1 gate straps moved
+  out to 2.75 um, 26.7 %. Whichever output rides the jog gains about 0.13 fF to both inputs,
+  and the cause is not found in the drawn proximity, which is under 0.1 fF by hand.
+
+## Drawn leaves
+
+- **out_buf bandwidth 2285 MHz at ss_hot (extracted, first drawing).** The 100-finger sinks and
+  their shared buses put 137 fF of wiring on each output. Attempts, ss_cold and ss_hot: mirrored
+  sink halves with the gates below, 2914 and 2531 MHz; four drain contacts a strip, 2964 and
+  2580; two, 2974 and 2590; followers gated at the top only, 3009 and 2618 MHz. The schematic
+  itself, with the drawn drain areas, reaches 2627 MHz at ss_hot, so the 200 fF of sink drain
+  junction sets the figure; sinks of L = 0.5 um at the same W/L carry 37 % less current
+  from the L = 1 um VBN diode (schematic, tt). Left open at 2618 MHz against 3000 MHz.
+- **out_buf pair gates at 1.30 fF against 0.38 fF (INP-SNSN, INN-SNSP).** M1 was contacted above
+  and M2 below. The pair is now a mirrored pair gated from both ends, 1.42 and 1.42 fF.
+- **dcoc_lpf corner 11 % low (extracted, tt).** XMref was drawn as two fingers of 4.7 um, whose
+  model bin moves the replica current. It is one 9.4 um finger, as in the schematic, which
+  leaves the extracted corner within 1 % of the schematic.
+
 ## Benches
 
 - **Eye bench failed at every pin code but 0.** It timed the hand-over on SEG0, which stays low
