@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "eye.py"
 CASES = ROOT / "tests" / "cases"
+SENT = CASES / "eye_prbs7.inc"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import eye  # noqa: E402
@@ -148,6 +149,78 @@ def test_half_window_jitter(tmp_path, wide_half):
     assert got["jitter_pp_ps"] == pytest.approx(50.0, abs=0.01)
 
 
+# ALIGNMENT WITH THE SENT BITS
+
+def test_sent_bits_and_phase():
+    times, levels = eye.read_sent(SENT)
+    assert eye.sent_phase(times, levels, UI) == pytest.approx(50e-12, abs=1e-15)
+    centres = (np.arange(400) + 0.55) * UI
+    assert list(np.interp(centres, times, levels) > 0) == [bool(b) for b in prbs7(400)]
+
+
+def delayed_record(path, output_bits, data_start, delay, levels=None, sign=1):
+    time, value = waveform(output_bits, late_rise=0, early_fall=0, levels=levels)
+    write(path, time + data_start + delay, sign * value)
+
+
+def run_aligned(path, data_start, start):
+    return run(path, "--sent", SENT, "--data-start", data_start, "--start", start)
+
+
+def test_known_aligned_eye_and_latency(tmp_path):
+    bits = prbs7(300)
+    ones = [k for k in range(30, 284) if bits[k]]
+    zeros = [k for k in range(30, 284) if not bits[k]]
+    path = tmp_path / "eye.txt"
+    delayed_record(path, bits, 100 * UI, 3.35 * UI, levels={ones[40]: 0.21, zeros[70]: -0.19})
+    result = run_aligned(path, 100 * UI, 133 * UI)
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    # the sent crossings sit 50 ps into each bit, half the PWL ramp
+    assert got["latency_ns"] == pytest.approx(3.30, abs=1e-3)
+    assert got["eye_mv"] == pytest.approx(400.0, abs=0.01)
+
+
+def test_inverted_output_fails(tmp_path):
+    bits = prbs7(300)
+    path = tmp_path / "eye.txt"
+    delayed_record(path, bits, 100 * UI, 3.35 * UI, sign=-1)
+    result = run_aligned(path, 100 * UI, 133 * UI)
+    assert_fails(result)
+    assert "inverted" in result.stderr
+
+
+@pytest.mark.parametrize("place", [0, 127, 253])
+def test_single_bit_error_fails(tmp_path, place):
+    bits = prbs7(300)
+    wrong = list(bits)
+    wrong[30 + place] ^= 1  # the window starts at output bit 30
+    path = tmp_path / "eye.txt"
+    delayed_record(path, wrong, 100 * UI, 3.35 * UI)
+    result = run_aligned(path, 100 * UI, 133 * UI)
+    assert_fails(result)
+    assert "1 bit error " in result.stderr
+
+
+def test_sent_polarity_comes_from_include(tmp_path):
+    swapped = SENT.read_text().replace("VDP ", "VDX ").replace("VDN ", "VDP ")
+    sent = tmp_path / "prbs7.inc"
+    sent.write_text(swapped)
+    bits = prbs7(300)
+    path = tmp_path / "eye.txt"
+    delayed_record(path, bits, 100 * UI, 3.35 * UI)
+    result = run(path, "--sent", sent, "--data-start", 100 * UI, "--start", 133 * UI)
+    assert_fails(result)
+    assert "inverted" in result.stderr
+
+
+def test_window_before_data_reaches_output(tmp_path):
+    bits = prbs7(300)
+    path = tmp_path / "eye.txt"
+    delayed_record(path, bits, 0, 0.35 * UI)
+    assert_fails(run_aligned(path, 100 * UI, 20 * UI))
+
+
 # BAD INPUT
 
 def assert_fails(result):
@@ -214,3 +287,19 @@ def test_too_few_crossings(tmp_path):
     path = tmp_path / "eye.txt"
     write(path, time, value)
     assert_fails(run(path, "--start", 20 * UI))
+
+
+def test_missing_sent_file(tmp_path):
+    bits = prbs7(300)
+    time, value = waveform(bits)
+    path = tmp_path / "eye.txt"
+    write(path, time, value)
+    assert_fails(run(path, "--start", 20 * UI, "--sent", tmp_path / "absent.inc"))
+
+
+def test_garbled_sent_file(tmp_path):
+    bits = prbs7(300)
+    time, value = waveform(bits)
+    path = tmp_path / "eye.txt"
+    write(path, time, value)
+    assert_fails(run(path, "--start", 20 * UI, "--sent", CASES / "eye_sent_garbled.inc"))
