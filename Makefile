@@ -78,7 +78,7 @@ eye-mismatch: eye
 	cp $(EYE_RUN)/cells.spice build/eye_mismatch/
 	cd build/eye_mismatch && SPICE_USERINIT_DIR=$(ROOT)/build/eye/spice ngspice -b run.sp > run.log 2>&1
 	grep "^power_mw\|^dcoc_handover_mv" build/eye_mismatch/run.log
-	SIGNOFF_DIR=build/eye_mismatch python3 tools/eye.py --start 475e-9 --bits 254
+	SIGNOFF_DIR=build/eye_mismatch python3 tools/eye.py --start 475e-9 --bits 254 --sent benches/prbs7.inc --data-start 375e-9
 
 # The crossings of the specification's ranges, outside the five sign-off corners, are named
 # in benches/crossings.toml.
