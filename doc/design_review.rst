@@ -6,7 +6,8 @@ through it, and every fault was kept with its failing case (DR1 to DR8). A secon
 plan added R1 to R3, and the first-cut simulations added F1 to F5. The first cut was then run at
 its corners and crossings and a review of the layout, model and logic plans added H1 and DR9 to
 DR13. The corner and layout work added F6 to F12, and the model, sequencer bench and flow added
-F13 to F18. Each row names the test or run that covers it.
+F13 to F18. A review of the drawn cascade and of the records added L1 to L3 and M1 to M4. Each
+row names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +38,7 @@ F13 to F18. Each row names the test or run that covers it.
      - Constant-gm current spans 0.5x to 2x, which moves the knee and costs headroom at
        85 C with low R.
      - serious
-     - Knee near 32 uA at tt. Stacks sized at typical load drop of 0.25 V.
+     - Knee near 31 uA at tt. Stacks sized at typical load drop of 0.25 V.
      - ac at every corner (done, part of CI). The op bench at the five corners (row headroom, part
        of CI) and at the crossings (done, ``make crossings``). ac at ff_hot with I_gc of 60, 100
        and 150 uA (done, 0.003 dB between 100 and 150 uA).
@@ -273,3 +274,71 @@ F13 to F18. Each row names the test or run that covers it.
        setup. The fast one at 1.95 V is a little slower than the 1.98 V corner, so the fast
        hold slack is slightly optimistic.
      - flow bench (part of CI): setup 5.26 and 7.05 ns, hold 0.094 and 0.159 ns, no violation.
+   * - L1
+     - Each G1 and G2 source bus met its met3 trunk through one via1 and one via2 a side, and
+       each drain bus through one via2, so a cut carried about 0.47 mA at tt against 0.29 mA
+       (via) and 0.48 mA (via2) at Tj = 90 C. DRC has no such rule and the extraction is C only.
+     - serious
+     - Every contact and via array on a DC path is registered with the transistors whose
+       current it carries, and sized from the ff_hot current at both ends of the gain range:
+       three via1 and two via2 on each source drop, two via2 on each bus drop, two via1 on
+       each dump drain. Own check tools/em.py counts the cuts of each array from the GDS
+       against the sky130_fd_sc_hd tech LEF limits.
+     - em_cuts row in the cascade, gc_bias, out_buf and dcoc_lpf configurations (part of CI):
+       0.84 worst for the cascade (ff_hot), 0.35, 0.85 and 0.12 for the leaves. Before the
+       redraw 2.5. tests/test_em.py (part of CI) holds known answers, both orders of the worst,
+       a loose cut, a missing and a garbled GDS, and the drawn cell with all but one via1 of a
+       G1 source drop deleted, which fails at 2.5 of the limit.
+   * - L2
+     - The pair routine put one device's gate strap on top and the other's at the bottom, so
+       INP-xn was 2.14 fF against INN-xp 0.94 fF and xp-OUTN 2.80 fF against xn-OUTP 1.17 fF,
+       and the OUTP exit ran 23 um over INP against 9 um for OUTN.
+     - moderate
+     - Each pair is one diffusion with an end dummy at each side, its units in a pattern that
+       maps onto itself under the mirror with P and N swapped and that shares one centroid.
+       Gate lines and drain buses swap levels at the axis. DCP and DCN sit outside VSS shield
+       trunks, the dump buses between VSS shields, and the OUT exits span the cell and swap
+       levels at the axis.
+     - pn_coupling row (tools/symmetry.py, part of CI): INP-xn 4.66 against INN-xp 4.67 fF,
+       xp-OUTN 2.44 against xn-OUTP 2.34 fF; worst pair INN-OUTN 0.51 against INP-OUTP
+       0.37 fF (27.7 %), open in signoff/pending with five attempts in the design notes.
+       out_buf 3.4 % and dcoc_lpf within 10 % apart from two couplings under 0.6 fF.
+   * - L3
+     - G1 gates were contacted at one end only: 8 fingers of 6.25/0.15 um, about 85 ohm a side
+       and 1.7 nV/rtHz differential, which a C-only .noise does not show.
+     - moderate
+     - G1 is 24 fingers of 2.085 um a side, each contacted at both ends through bars 0.14 um
+       from the diffusion with three poly contacts each.
+     - Hand estimate from the drawn geometry (poly 48.2 ohm/sq, 152 ohm a poly contact, li
+       12.8 ohm/sq, mcon 9.3 ohm, via1 4.5 ohm): fingers 3.3 ohm a side (R/12 each plus the
+       0.14 um necks), bars, contacts and straps 2.9 ohm, 6.2 ohm a side in all, 0.32 nV/rtHz
+       a side and 0.45 nV/rtHz differential. G2, Gf and the aux pair are gated at the top
+       only, since their gate noise is divided by the gain before them.
+   * - M1
+     - The datasheet put the hand-over (HOLD + 3) x 10 ns after the first edge that EN meets,
+       where it comes on that edge's HOLD + 3rd count, (HOLD + 2) periods later.
+     - minor
+     - The datasheet states (HOLD + 2) to (HOLD + 3) periods, as the seq bench checks it.
+     - seq bench (part of CI): the exact-edge case requires the pin code on edge HOLD + 3
+       itself, the window case by edge HOLD + 4.
+   * - M3
+     - tools/eye.py classified samples by sign, so an inverted output or a wrong bit still read
+       as an open eye.
+     - serious
+     - The record is aligned with the sent PRBS bits (whole bits by search, the rest from the
+       crossing phase), each sample is classed by the bit that was sent, and inverted polarity
+       or any bit error fails the run.
+     - tests/test_eye.py (part of CI): a known eye and latency, an inverted record, a record
+       with one wrong bit at the start, middle and end of the window, swapped sent polarity and
+       missing or garbled sent bits. The tt eye reads 630.1 mV with both tools.
+   * - M4
+     - The HOLD >= 10 claim rested on a run without sample 10; both flow corners are timed on
+       one nominal SPEF unsaid; the knee read 31 and 32 uA; the model's revision after the
+       first comparison was not said; ``make eye`` rewrote a committed plot; superseded
+       stab_dcoc crossing figures stayed in the records.
+     - minor
+     - Hold = 10 rerun with samples 1 to 10; the SPEF corner, the model's revision and the
+       knee (one figure, printed by the model bench) stated; ``make eye`` writes
+       build/eye/eye_tt.png and only ``make datasheet`` refreshes doc/; the old table dropped.
+     - doc/runs.md (hold = 10 at ss_cold, model bench knee at tt).
+

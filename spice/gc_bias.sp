@@ -31,7 +31,7 @@ XNF VBF VBF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 * GAIN-CONTROL INPUT
 * sinks I_gc, 14 uA/um at 100 uA
 XIG IGC IGC VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* 10/7 of I_gc puts the knee near 32 uA at tt
+* 10/7 of I_gc puts the knee near 31 uA at tt
 XG gsense IGC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Floor of about I_T/14 beside the I_gc mirror. It keeps the gain at 1 uA of I_gc far
 * above the capacitive feedthrough, so the low-gain response does not peak.

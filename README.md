@@ -137,7 +137,7 @@ datasheet` remakes every plot of the datasheet.
 
 | block | ports | notes |
 |---|---|---|
-| gc_bias | VDD VSS IGC ISIG1 ISIG2 ISIG3 VDUMP VBF VBN | constant-gm core with R_B in res_high_po, knee near 32 uA at tt; one signal-tail current for each cell |
+| gc_bias | VDD VSS IGC ISIG1 ISIG2 ISIG3 VDUMP VBF VBN | constant-gm core with R_B in res_high_po, knee near 31 uA at tt (model bench, knee_ua); one signal-tail current for each cell |
 | vga_cell | VDD VSS INP INN OUTP OUTN FBP FBN ISIG VDUMP VBF DCP DCN VBDC | drawn; ISIG feeds the diode beside the signal tails; FBP/FBN are the Gf gates, tied to OUTP/OUTN above it, so the stability bench can break the loop |
 | vga_cascade | VDD VSS INP INN OUTP OUTN ISIG1 ISIG2 ISIG3 VDUMP VBF DCP DCN VBDC | drawn; three cells, the aux pairs of cells 2 and 3 tied off |
 | dcoc_lpf | VDD VSS SNSP SNSN DCP DCN SEGN0..SEGN6 DCOC_ON VBN | replica-biased triode chains, 25 pF MOS capacitor a side, equaliser |
