@@ -297,12 +297,12 @@ row names the test or run that covers it.
      - Each pair is one diffusion with an end dummy at each side, its units in a pattern that
        maps onto itself under the mirror with P and N swapped and that shares one centroid.
        Gate lines and drain buses swap levels at the axis. DCP and DCN sit outside VSS shield
-       trunks, the dump buses between VSS shields, and the OUT exits span the cell and swap
-       levels at the axis.
-     - pn_coupling row (tools/symmetry.py, part of CI): INP-xn 4.66 against INN-xp 4.67 fF,
-       xp-OUTN 2.44 against xn-OUTP 2.34 fF; worst pair INN-OUTN 0.51 against INP-OUTP
-       0.37 fF (27.7 %), open in signoff/pending with five attempts in the design notes.
-       out_buf 3.4 % and dcoc_lpf within 10 % apart from two couplings under 0.6 fF.
+       trunks, the dump buses between VSS shields, and the OUT exits span the cell over the X
+       load bodies, which are alike along their length.
+     - pn_coupling row (tools/symmetry.py, part of CI): INP-xn 4.77 against INN-xp 4.75 fF,
+       xp-OUTN 2.15 against xn-OUTP 2.28 fF, worst pair FBN-xp 0.76 against FBP-xn 0.84 fF
+       (8.9 %), after six attempts in the design notes. out_buf 3.4 %; dcoc_lpf
+       within 10 % apart from two couplings of DCP under 0.6 fF (recorded, no row).
    * - L3
      - G1 gates were contacted at one end only: 8 fingers of 6.25/0.15 um, about 85 ohm a side
        and 1.7 nV/rtHz differential, which a C-only .noise does not show.

@@ -103,21 +103,20 @@ def build_cell(layout):
     # PAIRS
     # Each pair jumps a different net over the axis, so the met3 jogs share out between sides.
     # Only G1 is gated from both ends; the other gates add little noise and two bands of
-    # gate lines would load X.
+    # gate lines would load X. G1 sits under the loads, next to the output exits.
     top, *_ = d.mirrored_pair(y, AUX_FINGER, AUX_L, AUX_UNITS, ("DCP", "DCN"), ("xp", "xn"), "sa", RING, "ABA",
                               both_ends=False)
-    y = top + 0.5
-    top, lines, yb = d.mirrored_pair(y, PAIR_FINGER, PAIR_L, PAIR_UNITS, ("INP", "INN"), ("xn", "xp"), "s1", RING, "ABA",
-                                       gate_contacts=3)
-    y_in = (lines["INP"][0], lines["INN"][0])
-    y_exit = (yb + 0.95, yb + 1.75)    # OUT leaves over the G1 diffusion
     y = top + 0.5
     top, lines, _ = d.mirrored_pair(y, FB_FINGER, FB_L, FB_UNITS, ("FBP", "FBN"), ("xp", "xn"), "sf", RING, "ABB",
                                       both_ends=False)
     y_fb = (lines["FBP"][0], lines["FBN"][1])
     y = top + 0.5
-    top, *_ = d.mirrored_pair(y, G2_FINGER, PAIR_L, G2_UNITS, ("xp", "xn"), ("OUTN", "OUTP"), "s2", RING, "ABA",
+    top, *_ = d.mirrored_pair(y, G2_FINGER, PAIR_L, G2_UNITS, ("xp", "xn"), ("OUTN", "OUTP"), "s2", RING, "ABB",
                               both_ends=False)
+    y = top + 0.5
+    top, lines, yb = d.mirrored_pair(y, PAIR_FINGER, PAIR_L, PAIR_UNITS, ("INP", "INN"), ("xn", "xp"), "s1", RING, "ABA",
+                                       gate_contacts=3)
+    y_in = (lines["INP"][0], lines["INN"][0])
     y = top + 1.0
 
     # LOADS
@@ -168,24 +167,15 @@ def build_cell(layout):
     d.stack(-RING, 2.0, RING, 2.6, "li", "m1", "substrate tap")
 
     # OUTPUTS TO THE RIGHT EDGE
-    # Both exits span the cell and swap levels at the axis, OUTN on a met3 jog, so each
-    # crosses the same trunks and fingers. The jog stands clear of the INP gate jog above.
-    low, high = y_exit
-    for net in ("OUTP", "OUTN"):
-        d.stack(TRUNKS[net][0] - 0.25, low - 0.25, TRUNKS[net][0] + 0.25, low + 0.25, "m3", "m4",
-                "gates of the next cell")
-        d.reach[net] = [min(d.reach[net][0], low), max(d.reach[net][1], low)]
+    # Both exits span the cell over the X load bodies, which are alike all along their length,
+    # so each crosses the same layers and neither needs to change level.
+    centre = y_x + LOAD_L / 2
+    y_exit = (centre - 0.75, centre + 0.75)
     start = -RING + 3.0    # clear of the input lines that run out to the left edge
-    d.box("m4", start, high - 0.15, -0.45, high + 0.15)
-    d.box("m4", 0.45, low - 0.15, HALF, low + 0.15)
-    for x, y in ((-0.65, high), (0.65, low)):
-        d.stack(x - 0.2, y - 0.2, x + 0.2, y + 0.2, "m3", "m4", "gates of the next cell")
-    d.box("m3", -0.85, low - 0.2, -0.45, high + 0.2)
-    d.box("m3", -0.85, low - 0.2, 0.85, low + 0.2)
-    d.box("m4", start, low - 0.15, 0.15, low + 0.15)
-    d.box("m4", -0.15, low - 0.15, 0.15, high + 0.15)
-    d.box("m4", -0.15, high - 0.15, HALF, high + 0.15)
-    y_exit = (high, low)
+    for net, y in zip(("OUTP", "OUTN"), y_exit):
+        x = TRUNKS[net][0]
+        d.stack(x - 0.25, y - 0.25, x + 0.25, y + 0.25, "m3", "m4", "gates of the next cell")
+        d.box("m4", start, y - 0.15, HALF, y + 0.15)
 
     # SHIELDS BESIDE DCP AND DCN
     for x in (-SHIELD_X, SHIELD_X):
@@ -233,7 +223,7 @@ def build_cascade(layout, cell, height, y_in, y_fb, y_sources, y_exit):
         d.box("m1", xc + HALF, 0.5, xc + HALF + CELL_GAP, y_sources)
 
     # OUTPUT TO NEXT INPUT
-    # In the gap each output climbs on met3 from its exit to the next cell's input line.
+    # In the gap each output steps on met3 from its exit down to the next cell's input line.
     for k, xc in enumerate(centers):
         edge = xc + HALF
         last = k == len(centers) - 1

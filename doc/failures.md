@@ -140,17 +140,20 @@ says otherwise.
   of single rows shows every mirrored pair adding 1.5 to 3.7 fF of xp-xn coupling, spread over
   the drain strips at each A-B boundary, the twisted buses and the gate patches, and G1 alone
   adds 3.7 fF because its short fingers triple the drain strips. Wider bus and gate-line
-  spacing moved it by under 1 fF. Left open at 49.0 fF, with the worst cascade bandwidth at
-  1067 MHz against 1259 MHz before.
+  spacing moved it by under 1 fF. Left open at 48.1 fF on X (OUT 28.5 fF), with the worst
+  cascade bandwidth at 1069 MHz against 1259 MHz before.
 - **P/N couplings 30 to 100 % apart after the first mirrored drawing.** DCP and DCN had the bias
   trunks as different neighbours, VDUMP ran beside the xp dump bus only, and the OUT exits ran
   at different heights over G1. DCP and DCN now stand outside a VSS shield trunk each, the dump
   gates take the bottom band with a VSS shield under and over the buses, and the exits swap
-  levels at the axis. What is left is INN-OUTN 0.51 fF against INP-OUTP 0.37 fF (27.7 %).
-  Attempts: OUTP on the met3 jog, 31.8 %; exits started clear of the input lines, 31.8 %;
-  OUTN on the jog, 28.0 %; a met2 plate on s1 under the jog, 26.2 %; the G1 gate straps moved
-  out to 2.75 um, 26.7 %. Whichever output rides the jog gains about 0.13 fF to both inputs,
-  and the cause is not found in the drawn proximity, which is under 0.1 fF by hand.
+  levels at the axis. That left INN-OUTN 0.51 fF against INP-OUTP 0.37 fF (27.7 %), since
+  whichever output rode the met3 jog gained about 0.13 fF to both inputs. Attempts: OUTP on the
+  jog, 31.8 %; exits started clear of the input lines, 31.8 %; OUTN on the jog, 28.0 %; a met2
+  plate on s1 under the jog, 26.2 %; the G1 gate straps moved out to 2.75 um, 26.7 %. The
+  exits now run over the X load bodies, which are alike along their length, so they need no
+  jog, and G1 moved under the loads to keep the step to the next cell short. With the G2 bus
+  jog moved from OUTN to OUTP, away from the INN gate jog of G1 above it, the worst pair is
+  FBN-xp 0.76 fF against FBP-xn 0.84 fF (8.9 %), and the OUT wiring fell to 28.5 fF.
 
 ## Drawn leaves
 
