@@ -377,18 +377,17 @@ class Drawing:
         return {"up": ((x_min, -0.3), (0.3, x_max)), "across": ((x_min, 0.15), (-0.15, x_max))}
 
     def mirrored_pair(self, y, finger, length, units, gates, drains, source, tie_x, jumps="ABA",
-                      both_ends=True, gate_contacts=2):
+                      both_ends=True, gate_contacts=2, step=0.8):
         """Interdigitated pair on one diffusion, an end dummy at each side, its P half mirrored
         into the N half. A (gates[0], drains[0]) and B swap places under the mirror. Gates are
-        contacted at both ends, or at the top only, with two or three poly contacts a bar end.
-        Lines swap levels at the axis, with the net named in jumps
-        riding met3 at the top gates, the bottom gates and the drain buses. Returns the top of
-        the row, the y of each gate net's top line in the left and the right half, and the
-        bottom of the diffusion."""
+        contacted at both ends, or at the top only, with two or three poly contacts a bar end,
+        and the two gate lines of a band step apart by step. Lines swap levels at the axis,
+        with the net named in jumps riding met3 at the top gates, the bottom gates and the drain
+        buses. Returns the top of the row, the y of each gate net's top line in the left and
+        the right half, and the bottom of the diffusion."""
         pattern = self.centroid_pattern(units)
         total = 2 * units
         pitch = length + CD
-        step = 0.8                          # between the two gate lines of a band
         yb = y + (1.85 + step if both_ends else 1.4)
         yt = yb + finger
         count = int((finger - 0.12 + 0.19) / 0.36 + 1e-6)

@@ -1,9 +1,11 @@
 # Recorded runs
 
-Runs that no sign-off row makes, kept with their results. The three cells are drawn, so every
-run of the whole macro simulates the cascade as extracted with capacitance (`signoff extract`
-on build/layout/vga_cascade.gds) and the other blocks as schematics. A run that used the
-schematic cascade says so. I_gc is 100 uA unless stated.
+Runs that no sign-off row makes, kept with their results. The whole analog core is drawn, so
+every run of the whole macro simulates the cascade, gc_bias, out_buf and dcoc_lpf as extracted
+with capacitance, and only the wiring between the blocks (nelcellvga_core) keeps estimated
+loads. A section run before the leaves were drawn and the cascade redrawn to the layout rules
+says "first drawing": the cascade as first drawn, extracted, with the other blocks as
+schematics. A run that used the schematic cascade says so. I_gc is 100 uA unless stated.
 
 ## Operating point (make op CORNER=..., make crossings)
 
@@ -94,21 +96,53 @@ maximum gain falls 0.73 dB with wire resistance, which is resistance in the sign
 than the rail: with every VSS piece shorted it still falls 0.84 dB. The rows are held on the
 capacitance-only extraction, as the plan sets, with 6 dB of margin on gain_max.
 
-## Extracted wiring on the cell nodes
+## Extracted wiring on the cell nodes (wiring bench in CI)
 
-From build/extracted/vga_cascade.spice and vga_cell.spice, the sum of every capacitor on the
-net. The budget is 30 fF a node.
+From the C-only extraction of vga_cascade and vga_cell (`tools/symmetry.py`, the wiring and
+symmetry benches of signoff/vga_cascade.toml), the sum of every capacitor on the net, before the
+redraw to the layout rules (first drawing) and after it. The budget is 30 fF a node.
 
-| node | cell 1 | cell 2 | cell 3 | lone vga_cell |
+| node | first drawing | redrawn |
+|---|---|---|
+| X, each cell | 31.4 fF | 48.0 fF |
+| outputs of cells 1 and 2 (inputs of cells 2 and 3) | 32.3 fF | 61.4 fF |
+| cascade output | 24.8 fF | 33.8 fF |
+| OUT of the lone vga_cell | 21.7 fF | 28.5 fF |
+| INP of the lone vga_cell | 7.2 fF | 26.1 fF |
+
+The redraw misses the budget by more than the first drawing did. G1, gated from both ends in
+24 fingers of 2.085 um a side for its gate resistance, puts 26 fF on each input, 7.3 fF of it
+between INP and INN, and each mirrored pair row adds 1.5 to 3.7 fF between xp and xn. The worst
+extracted cascade bandwidth is 1069 MHz (ss_cold) against 1259 MHz before, and the macro rows
+hold. The cells are 32.0 x 162.0 um, and the cascade 107.5 x 166.5 um.
+
+## Noise by device (make noise-table)
+
+`benches/noise_table.sp` and `tools/noise_table.py`: one `.noise` point at 100 MHz, tt, I_gc =
+100 uA, FL = 0, on the schematic of every block (the extraction renumbers the devices), referred
+to the input. Thermal takes the channel, gate, source, drain and body resistance generators of
+each transistor and the resistors; 1/f is the flicker generator. The total is 5.53 nV/rtHz,
+the same as the extracted macro gives (5.53 nV/rtHz), and 49.5 % of its power is 1/f.
+
+| device | total | thermal | 1/f | share of power |
 |---|---|---|---|---|
-| xp | 31.4 fF | 31.4 fF | 31.4 fF | 31.4 fF |
-| xn | 30.8 fF | 30.8 fF | 30.8 fF | 30.8 fF |
-| OUTP | 32.3 fF | 32.3 fF | 24.8 fF | 21.7 fF |
-| OUTN | 31.0 fF | 31.0 fF | 23.5 fF | 20.4 fF |
+| xdut.xcore.xvga.xc1.xg1n | 2.82 | 1.73 | 2.22 | 25.9 % |
+| xdut.xcore.xvga.xc1.xg1p | 2.82 | 1.73 | 2.22 | 25.9 % |
+| xdut.xcore.xvga.xc1.xan | 1.93 | 1.63 | 1.03 | 12.1 % |
+| xdut.xcore.xvga.xc1.xap | 1.93 | 1.63 | 1.03 | 12.1 % |
+| xdut.xcore.xvga.xc1.xg2n | 1.07 | 0.64 | 0.86 | 3.7 % |
+| xdut.xcore.xvga.xc1.xg2p | 1.07 | 0.64 | 0.86 | 3.7 % |
+| xdut.xcore.xvga.xc1.xgfn | 0.89 | 0.55 | 0.70 | 2.6 % |
+| xdut.xcore.xvga.xc1.xgfp | 0.89 | 0.55 | 0.70 | 2.6 % |
+| xdut.xcore.xvga.xc1.xrx1 | 0.82 | 0.82 | 0.00 | 2.2 % |
+| xdut.xcore.xvga.xc1.xrx2 | 0.82 | 0.82 | 0.00 | 2.2 % |
+| xdut.xcore.xvga.xc2.xg1n | 0.65 | 0.40 | 0.51 | 1.4 % |
+| xdut.xcore.xvga.xc2.xg1p | 0.65 | 0.40 | 0.51 | 1.4 % |
+| all others | 1.13 | 1.04 | 0.43 | 4.1 % |
 
-The X nodes and the inter-cell outputs exceed the budget by 0.8 to 2.3 fF. Most of it is
-coupling inside the drawn fingers, and the worst extracted bandwidth is still 1296 MHz. The
-cells are 32.0 x 159.7 um, and the cascade 107.5 x 164.2 um.
+G1 and the aux pair of cell 1 carry 76 % of the noise power, and half of theirs is 1/f at
+L = 0.15 and 0.3 um, which is why the stretch row's 3 nV/rtHz is out of reach without longer
+input devices.
 
 ## Gain-control bias with mismatch (make dr7)
 
