@@ -191,8 +191,20 @@ is given.
 | CLK never runs | 12.9 mV | not run |
 
 With hold = 0 the loop hands over to code 0 at 75 ns, before it has acquired, and at ss_cold
-two samples are still outside 30 mV at 2 us. Ten clock cycles at code 7 are enough. The
-offset row itself runs with hold = 100.
+two samples are still outside 30 mV at 2 us. The table above is the first drawing, and its
+hold = 10 line left sample 10 out.
+
+Rerun on the drawn core with samples 1 to 10 (`signoff sim signoff/nelcellvga.toml offset
+--samples 10 --at hold=N`), worst sample:
+
+| hold | ss_cold | tt, ss_hot, ff_cold, ff_hot |
+|---|---|---|
+| 10 | 36.9 mV (sample 2), 1 of 10 over 30 mV | not run |
+| 20 | 23.2 mV (sample 10) | 22.6, 21.9, 23.7, 23.8 mV (sample 10) |
+| 30 | 21.9 mV (sample 10) | not run |
+
+Twenty clock cycles at code 7 are enough, and the datasheet asks for them. The offset row
+itself runs with hold = 100.
 
 ## Eye at every corner (eye bench in CI)
 
