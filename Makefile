@@ -156,6 +156,7 @@ plots: eye
 	$(SIGNOFF_SIM) ac --corner tt --out build/gain
 	python3 tools/plot.py gain build/gain/spec/ac doc/gain_tt.png
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/vga_cascade.gds doc/layout_cascade.png
+	$(LAYOUT_PYTHON) layout/plot_layout.py $(BLOCKS:%=build/layout/%.gds) doc/layout_blocks.png
 
 datasheet: plots
 	$(SIGNOFF_SIM) model --corner $(FIVE_CORNERS) --out build/model_all -j $$(nproc)

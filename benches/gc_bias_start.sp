@@ -1,4 +1,4 @@
-* gc_bias start-up from a supply ramp into the loads of three cells
+gc_bias start-up from a supply ramp into the loads of three cells
 
 .param ramp=200n
 

@@ -1,6 +1,4 @@
-import sys
-
-from devices import CD, HEAD, Drawing, snap, start, write
+from devices import CD, HEAD, Drawing, snap, draw_blocks
 
 # DEVICE SIZES (um)
 CHAIN_W = 1.0
@@ -106,9 +104,7 @@ def res_across(d, x0, yc, width, length):
     for left in (x0 - HEAD, x0 + length):
         d.box("licon", left + 0.1, yc - 0.095, left + 2.1, yc + 0.095)
         pads.append((left + 0.02, yc - width / 2 + 0.1, left + 2.18, yc + width / 2 - 0.1))
-    for layer, edge in (("rpm", 0.3), ("psdm", 0.2), ("npc", 0.1)):
-        d.box(layer, x0 - HEAD - edge, yc - width / 2 - edge, x0 + length + HEAD + edge,
-              yc + width / 2 + edge)
+    d.res_markers(x0 - HEAD, yc - width / 2, x0 + length + HEAD, yc + width / 2)
     return pads
 
 
@@ -403,13 +399,5 @@ def build(layout):
     return cell, d
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
-    layout = start()
-    cell, drawing = build(layout)
-    write(cell, out, drawing)
-    print("dcoc_lpf %.2f x %.2f um" % (cell.dbbox().width(), cell.dbbox().height()))
-
-
 if __name__ == "__main__":
-    main()
+    draw_blocks(lambda layout: [build(layout)])

@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import sys
 
 import klayout.db as db
 
@@ -44,6 +45,16 @@ def start(dbu=0.001):
              re.findall(r"<name>(\S+) - (\d+)/(\d+)</name>", open(lyp).read())}
     LAYERS.update({key: layout.layer(*found[name]) for key, name in KIT_NAMES.items()})
     return layout
+
+
+def draw_blocks(build):
+    """Draws the cells that build(layout) returns, each with its current map, into the folder
+    named on the command line (build/layout by default)."""
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    layout = start()
+    for cell, drawing in build(layout):
+        write(cell, folder, drawing)
+        print("%s %.2f x %.2f um" % (cell.name, cell.dbbox().width(), cell.dbbox().height()))
 
 
 def write(cell, folder, drawing):
@@ -316,7 +327,7 @@ class Drawing:
     # RES_HIGH_PO
     def res(self, xc, yb, w, l):
         """Body from yb to yb + l with a contacted head at each end; returns the head pads.
-        The caller draws rpm, psdm and npc around its group of resistors."""
+        The caller draws res_markers() around its group of resistors."""
         self.box("poly", xc - w / 2, yb - HEAD, xc + w / 2, yb + l + HEAD)
         self.box("polyres", xc - w / 2, yb, xc + w / 2, yb + l)
         count = int((w - 0.36 + 0.35) / 0.54 + 1e-6)
@@ -327,6 +338,18 @@ class Drawing:
                 self.box("licon", start + i * 0.54, y0 + 0.1, start + i * 0.54 + 0.19, y0 + 2.1)
             pads.append((xc - w / 2 + 0.1, y0 + 0.02, xc + w / 2 - 0.1, y0 + 2.18))
         return pads
+
+    def res_markers(self, x0, y0, x1, y1):
+        """rpm, psdm and npc round a group of resistors whose bodies and heads fill the box."""
+        for layer, edge in (("rpm", 0.3), ("psdm", 0.2), ("npc", 0.1)):
+            self.box(layer, x0 - edge, y0 - edge, x1 + edge, y1 + edge)
+
+    def dummy_res(self, xc, yb, w, l, strap_top):
+        """A dummy resistor with both heads strapped up to strap_top on met1."""
+        low, high = self.res(xc, yb, w, l)
+        self.stack(*low, "li", "m1", "dummy resistor")
+        self.stack(*high, "li", "m1", "dummy resistor")
+        self.box("m1", xc - 0.6, low[1], xc + 0.6, strap_top)
 
     # TAPS
     def tap(self, x0, y0, x1, y1, kind="p", current="substrate tap"):

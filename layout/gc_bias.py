@@ -1,6 +1,4 @@
-import sys
-
-from devices import CD, Drawing, start, write
+from devices import CD, Drawing, draw_blocks
 
 # DEVICE SIZES (um)
 P_FINGER, P_L = 10, 1          # every PMOS but the start-up pull-up
@@ -134,9 +132,7 @@ def draw(layout):
     for xc in (RB_X - RB_PITCH, RB_X, RB_X + RB_PITCH):
         pads[xc] = d.res(xc, rb_yb, RB_W, RB_L)
     outer = RB_PITCH + RB_W / 2
-    for layer, edge in (("rpm", 0.3), ("psdm", 0.2), ("npc", 0.1)):
-        d.box(layer, RB_X - outer - edge, rb_yb - 2.2 - edge, RB_X + outer + edge,
-              rb_yb + RB_L + 2.2 + edge)
+    d.res_markers(RB_X - outer, rb_yb - 2.2, RB_X + outer, rb_yb + RB_L + 2.2)
     low, high = pads[RB_X]
     d.stack(*low, "li", "m1", core)
     d.stack(*high, "li", "m2", core)
@@ -193,13 +189,5 @@ def draw(layout):
     return cell, d, height
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
-    layout = start()
-    cell, drawing, height = draw(layout)
-    write(cell, out, drawing)
-    print("gc_bias %.2f x %.2f um" % (cell.dbbox().width(), cell.dbbox().height()))
-
-
 if __name__ == "__main__":
-    main()
+    draw_blocks(lambda layout: [draw(layout)[:2]])

@@ -1,6 +1,4 @@
-import sys
-
-from devices import HEAD, Drawing, snap, start, write
+from devices import HEAD, Drawing, snap, draw_blocks
 
 # DEVICE SIZES (um)
 PAIR_UNITS, PAIR_L, PAIR_FINGER = 4, 0.15, 1.5      # M1 and M2, two-finger units a side
@@ -274,13 +272,9 @@ def build(layout):
         d.stack(*high, "li", "m1", load)
         d.box("m1", high[0], high[1], high[2], y_vdd + 1.0)
     for xc in (-DUMMY_X, DUMMY_X):
-        low, high = d.res(xc, y_load, DUMMY_LOAD_W, LOAD_L)
-        d.stack(*low, "li", "m1", "dummy resistor")
-        d.stack(*high, "li", "m1", "dummy resistor")
-        d.box("m1", xc - 0.6, low[1], xc + 0.6, y_vdd + 1.0)
+        d.dummy_res(xc, y_load, DUMMY_LOAD_W, LOAD_L, y_vdd + 1.0)
     outer = DUMMY_X + DUMMY_LOAD_W / 2
-    for layer, edge in (("rpm", 0.3), ("psdm", 0.2), ("npc", 0.1)):
-        d.box(layer, -outer - edge, y_load - HEAD - edge, outer + edge, y_load + LOAD_L + HEAD + edge)
+    d.res_markers(-outer, y_load - HEAD, outer, y_load + LOAD_L + HEAD)
 
     # VDD RAIL AND FOLLOWER SUPPLY
     d.box("m1", -HALF, y_vdd + 0.5, HALF, y_vdd + 4.5)
@@ -313,13 +307,5 @@ def build(layout):
     return cell, d
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
-    layout = start()
-    cell, drawing = build(layout)
-    write(cell, out, drawing)
-    print("out_buf %.2f x %.2f um" % (cell.dbbox().width(), cell.dbbox().height()))
-
-
 if __name__ == "__main__":
-    main()
+    draw_blocks(lambda layout: [build(layout)])

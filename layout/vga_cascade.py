@@ -1,8 +1,6 @@
-import sys
-
 import klayout.db as db
 
-from devices import CD, HEAD, METALS, Drawing, start, write
+from devices import CD, HEAD, METALS, Drawing, draw_blocks
 
 # DEVICE SIZES (um)
 # Pairs as units of two fingers a side. G1 fingers of 2.085 um, contacted at both ends through
@@ -143,13 +141,9 @@ def build_cell(layout):
                 d.box("m1", high[1 + side], high[1], side * DUMMY_X, high[3])
             d.drop(net, (low[1] + low[3]) / 2, "m3")
         for xc in (-DUMMY_X, DUMMY_X):
-            low, high = d.res(xc, yb, DUMMY_LOAD_W, LOAD_L)
-            d.stack(*low, "li", "m1", "dummy resistor")
-            d.stack(*high, "li", "m1", "dummy resistor")
-            d.box("m1", xc - 0.6, low[1], xc + 0.6, y_vdd + 1.0)
+            d.dummy_res(xc, yb, DUMMY_LOAD_W, LOAD_L, y_vdd + 1.0)
     outer = DUMMY_X + DUMMY_LOAD_W / 2
-    for layer, edge in (("rpm", 0.3), ("psdm", 0.2), ("npc", 0.1)):
-        d.box(layer, -outer - edge, y_x - HEAD - edge, outer + edge, y_o + LOAD_L + HEAD + edge)
+    d.res_markers(-outer, y_x - HEAD, outer, y_o + LOAD_L + HEAD)
 
     # VDD RAIL
     d.stack(-HALF, y_vdd + 0.5, HALF, y_vdd + 4.5, "m1", "m4", rail)
@@ -276,16 +270,11 @@ def build_cascade(layout, cell, height, y_in, y_fb, y_sources, y_exit):
     return top, d
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
-    layout = start()
+def build(layout):
     cell, drawing, height, y_in, y_fb, y_sources, y_exit = build_cell(layout)
     top, top_drawing = build_cascade(layout, cell, height, y_in, y_fb, y_sources, y_exit)
-    write(cell, out, drawing)
-    write(top, out, top_drawing)
-    print("vga_cell %.2f x %.2f um, vga_cascade %.2f x %.2f um" % (
-        cell.dbbox().width(), cell.dbbox().height(), top.dbbox().width(), top.dbbox().height()))
+    return [(cell, drawing), (top, top_drawing)]
 
 
 if __name__ == "__main__":
-    main()
+    draw_blocks(build)

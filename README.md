@@ -152,26 +152,38 @@ the crossings of the specification's ranges.
 
 ## Layout
 
+The whole analog core is drawn, one klayout.db script a block in layout/, with the device
+helpers (transistor rows, mirrored pairs, res_high_po, via stacks, taps) in `layout/devices.py`.
 `layout/vga_cascade.py` draws vga_cell and places it three times in vga_cascade, in signal
-order. Pairs are interdigitated with dummy fingers at both ends, the loads stand between dummy
-resistors, P and N nets are mirror images, and a tap ring surrounds each cell. The VSS rail is
-met1, met2 and met4, taken at the middle of the cascade. The cascade is 107.5 x 164.2 um and
-passes DRC (KLayout deck and Magic) and LVS (netgen) in `signoff run signoff/vga_cascade.toml`,
-whose own row holds the bandwidth of the cascade alone. The plot is `doc/layout_cascade.png`.
+order; `layout/gc_bias.py`, `layout/out_buf.py` and `layout/dcoc_lpf.py` draw the other leaves.
+Every pair is one diffusion with an end dummy at each side and its P half mirrored into the N
+half, the loads stand between dummy resistors, and a tap ring surrounds each block. Each script
+also writes the map of which transistors' current every contact and via array carries, which
+`tools/em.py` checks against the tech LEF limits.
+
+| block | size | own row | configuration |
+|---|---|---|---|
+| vga_cascade | 107.5 x 166.5 um | cascade bandwidth, EM, P/N coupling, node wiring | signoff/vga_cascade.toml |
+| gc_bias | 41.0 x 144.0 um | start-up time of ISIG1, EM | signoff/gc_bias.toml |
+| out_buf | 44.6 x 148.0 um | bandwidth into 100 fF, EM, P/N coupling | signoff/out_buf.toml |
+| dcoc_lpf | 163.0 x 98.5 um | low-pass corner at codes 0 and 7, EM | signoff/dcoc_lpf.toml |
+
+Each configuration runs DRC (KLayout deck and Magic), LVS (netgen) and the C-only extraction.
+The plots are `doc/layout_blocks.png` (all four) and `doc/layout_cascade.png`.
 
 ## Files
 
 | path | contents |
 |---|---|
 | spice/ | one subcircuit a block: gc_bias, vga_cell, vga_cascade, dcoc_lpf, out_buf, the core and the macro top |
-| layout/ | the klayout.db script that draws vga_cell and vga_cascade, and the layout plot |
+| layout/ | one klayout.db script a drawn block, the shared device helpers and the layout plot |
 | rtl/ | dcoc_seq and its d_cosim wrapper |
 | model/ | the real-number model of the macro and the testbench that the model bench drives |
 | tb/ | the sequencer's self-checking testbench (Verilator), its reset test (Icarus) and their runner |
 | flow/ | the OpenROAD flow of dcoc_seq on sky130hd: configuration, constraints and timing script |
 | benches/ | ngspice decks, one for each bench, and the configurations of the recorded crossing and rail runs |
-| signoff/ | nelcellvga.toml (the macro, kind models), vga_cascade.toml (the drawn cells, kind analog), the locked limits and the open items |
-| tools/ | eye measurement, PRBS7 generator, operating-point table, rail drop, model bench, plots, set-up |
+| signoff/ | nelcellvga.toml (the macro, kind models), one configuration of kind analog for each drawn block, the locked limits and the open items |
+| tools/ | eye measurement, PRBS7 generator, operating-point table, rail drop, model bench, electromigration and symmetry checks, noise table, plots, set-up |
 | tests/ | tests of the measurements; test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review table, design failures, recorded runs, plots |
 

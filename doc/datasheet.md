@@ -182,12 +182,13 @@ extracted). The tt eye is doc/eye_tt.png.
 
 ## Layout
 
-![layout of the cascade](layout_cascade.png)
+![layout of the analog blocks](layout_blocks.png)
 
-vga_cascade, 107.5 x 164.2 um: three vga_cell in signal order, pairs interdigitated with dummy
-fingers, loads between dummy resistors, a tap ring round each cell and the VSS rail in met1,
-met2 and met4 taken at the middle. DRC and LVS are clean in `signoff run
-signoff/vga_cascade.toml`. gc_bias, out_buf, dcoc_lpf and the logic are not drawn yet.
+From the left: vga_cascade (107.5 x 166.5 um, three vga_cell in signal order), gc_bias
+(41.0 x 144.0 um), out_buf (44.6 x 148.0 um) and dcoc_lpf (163.0 x 98.5 um). Each pair is one
+diffusion with end dummies and mirrored halves, the loads stand between dummy resistors, and a
+tap ring surrounds each block. DRC and LVS are clean in each block's own configuration. The
+blocks are not yet assembled into the core, and the logic is not drawn.
 
 ## Real-number model
 

@@ -116,6 +116,24 @@ between INP and INN, and each mirrored pair row adds 1.5 to 3.7 fF between xp an
 extracted cascade bandwidth is 1069 MHz (ss_cold) against 1259 MHz before, and the macro rows
 hold. The cells are 32.0 x 162.0 um, and the cascade 107.5 x 166.5 um.
 
+## Cost of the drawn leaves (make budget)
+
+The macro with gc_bias, out_buf and dcoc_lpf extracted against the same macro with those three
+as schematics, the cascade extracted in both, worst of the five corners (ac at 100 uA, offset
+with ten mismatch samples a corner). The systematic offset is the offset bench without mismatch.
+
+| figure | schematic leaves | drawn leaves | cost | budget |
+|---|---|---|---|---|
+| gain at 100 uA (ss_cold) | 37.62 dB | 37.60 dB | 0.02 dB | 0.5 dB |
+| bandwidth (ss_cold) | 1139.6 MHz | 1140.7 MHz | none | 5 % |
+| offset without mismatch (ss_cold) | 8.94 mV | 8.78 mV | 0.16 mV | 2 mV |
+| offset, worst of 50 mismatch samples | 12.0 mV (ff_cold) | 20.5 mV (ff_hot) | see below | 2 mV |
+
+The mismatch figures do not compare like with like. In the schematic a device written with m
+takes one draw for all its copies, while the extraction gives every drawn finger its own, so
+the two runs draw different numbers from the same seeds and their worst samples differ by more
+than the layout does. The systematic offset, which the layout alone sets, moves by 0.16 mV.
+
 ## Noise by device (make noise-table)
 
 `benches/noise_table.sp` and `tools/noise_table.py`: one `.noise` point at 100 MHz, tt, I_gc =
