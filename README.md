@@ -29,31 +29,32 @@ INN  ->      ^ X-node aux pair                                |  SNSP/SNSN      
 
 ## Results
 
-Figures from `signoff run signoff/nelcellvga.toml` in one `.ci/run` (the run that `make test`
-makes, table in build/signoff/nelcellvga/spec/table.md), worst over the five corners (tt,
-ss_cold, ss_hot, ff_cold, ff_hot) unless a row names one. In every whole-macro bench the three
-cells are the drawn cascade, extracted with capacitance by `signoff extract`, and gc_bias,
-dcoc_lpf and out_buf are schematics with estimated wire loads. signoff prints such a mixed
-netlist as "on the schematic", and its notes name the three schematic blocks; the source column
-below says which part is drawn.
+Figures from `signoff run signoff/nelcellvga.toml` on the drawn core (table in
+build/signoff/nelcellvga/spec/table.md), worst over the five corners (tt, ss_cold, ss_hot,
+ff_cold, ff_hot) unless a row names one. In every whole-macro bench all four analog blocks are
+drawn and extracted with capacitance (`signoff extract`): the cascade, gc_bias, out_buf and
+dcoc_lpf. Only the wiring between the blocks keeps estimated loads (nelcellvga_core), and the
+kit inverters and buffers that the logic drives are transistor netlists, which is why signoff
+prints these runs as "on the schematic". The source column says what each figure comes from;
+"core extracted" means the four analog blocks.
 
 | row | figure | limit | worst | at | source |
 |---|---|---|---|---|---|
-| gain_max | ac.gain_db | >= 30 dB | 36.0 dB | ff_hot | cascade extracted |
-| gain_range | gc.range_db | >= 30 dB | 69.4 dB | ff_hot | cascade extracted |
-| bandwidth | ac.bw_mhz | >= 500 MHz | 1296 MHz | ss_cold | cascade extracted |
-| peaking | ac.peak_db | <= 2 dB | 0.63 dB | ss_hot, 100 uA | cascade extracted |
-| jitter | eye.jitter_pp_ps | <= 150 ps | 44.2 ps | ss_hot | cascade extracted |
-| offset | offset.offset_mv | <= 30 mV | 15.9 mV | tt, 10 samples | cascade extracted |
-| power | eye.power_mw | <= 36 mW | 19.0 mW | tt | cascade extracted |
-| eye_typ | eye.eye_mv | >= 150 mV | 616 mV | tt | cascade extracted |
-| eye | eye.eye_mv | >= 150 mV | 434 mV | ss_cold | cascade extracted |
-| fl_slow | hpf.fl_slow_khz | 150 to 600 kHz | 246 to 472 kHz | ss_cold, ff_cold | cascade extracted |
-| fl_fast | hpf.fl_fast_mhz | 2.5 to 10 MHz | 4.2 to 7.4 MHz | ss_cold, ff_cold | cascade extracted |
-| cell_stability | stab_cell.ms_db | <= 3.5 dB | 0.74 dB | ss_hot | vga_cell extracted |
-| dcoc_stability | stab_dcoc.pm_deg | >= 60 deg | 89.1 deg | ss_hot | cascade extracted |
-| startup | startup.tstart_us | <= 5 us | 0.10 us | ss_cold | schematic (gc_bias) |
-| model_gain | model.gain_err_db | <= 1 dB | 0.49 dB | ff_cold | model against cascade extracted |
+| gain_max | ac.gain_db | >= 30 dB | 37.6 dB | ss_cold | core extracted |
+| gain_range | gc.range_db | >= 30 dB | 71.8 dB | ff_cold | core extracted |
+| bandwidth | ac.bw_mhz | >= 500 MHz | 1141 MHz | ss_cold | core extracted |
+| peaking | ac.peak_db | <= 2 dB | 0.65 dB | ss_hot, 100 uA | core extracted |
+| jitter | eye.jitter_pp_ps | <= 150 ps | 39.7 ps | ss_hot | core extracted |
+| offset | offset.offset_mv | <= 30 mV | 19.7 mV | tt, 10 samples | core extracted |
+| power | eye.power_mw | <= 36 mW | 19.5 mW | tt | core extracted |
+| eye_typ | eye.eye_mv | >= 150 mV | 665 mV | tt | core extracted |
+| eye | eye.eye_mv | >= 150 mV | 472 mV | ss_cold | core extracted |
+| fl_slow | hpf.fl_slow_khz | 150 to 600 kHz | 223 to 431 kHz | ss_cold, ff_cold | core extracted |
+| fl_fast | hpf.fl_fast_mhz | 2.5 to 10 MHz | 3.9 to 6.9 MHz | ss_cold, ff_cold | core extracted |
+| cell_stability | stab_cell.ms_db | <= 3.5 dB | 0.69 dB | ss_hot | vga_cell extracted |
+| dcoc_stability | stab_dcoc.pm_deg | >= 60 deg | 89.1 deg | ss_hot | core extracted |
+| startup | startup.tstart_us | <= 5 us | 0.12 us | ss_cold | core extracted |
+| model_gain | model.gain_err_db | <= 1 dB | 0.57 dB | ff_hot | model against core extracted |
 | seq_bench | seq.failures | 0 | 0 of 37 checks | tt | model with the RTL, Verilator |
 | seq_reset | seq.reset_unknown | 0 | 0 | tt | RTL, Icarus |
 | flow_violations | flow.violations | 0 | 0 | | OpenROAD flow of dcoc_seq |
@@ -61,19 +62,38 @@ below says which part is drawn.
 | flow_hold_slow | flow.hold_slack_slow_ns | >= 0 ns | 0.094 ns | ss, 100 C | OpenROAD flow of dcoc_seq |
 | flow_setup_fast | flow.setup_slack_fast_ns | >= 0 ns | 7.05 ns | ff, -40 C | OpenROAD flow of dcoc_seq |
 | flow_hold_fast | flow.hold_slack_fast_ns | >= 0 ns | 0.159 ns | ff, -40 C | OpenROAD flow of dcoc_seq |
-| headroom (project) | op.margin_mv | >= 100 mV | 203 mV | ss_cold | cascade extracted |
-| offset_corners (project) | offset.offset_mv | <= 30 mV | 17.0 mV | ff_cold, 10 samples | cascade extracted |
-| cascade_bandwidth (project) | cascade_bw.bw_mhz | >= 550 MHz | 1259 MHz | ss_cold | cascade extracted, `signoff run signoff/vga_cascade.toml` |
-| bandwidth_stretch | ac.bw_mhz | >= 800 MHz (stretch) | 1296 MHz | ss_cold | cascade extracted |
-| noise_stretch | noise.vn_nv | <= 3 nV/rtHz (stretch) | 6.1 nV/rtHz, missed | ss_hot | cascade extracted, .noise |
+| headroom (project) | op.margin_mv | >= 100 mV | 206 mV | ss_cold | core extracted |
+| offset_corners (project) | offset.offset_mv | <= 30 mV | 20.5 mV | ff_hot, 10 samples | core extracted |
+| bandwidth_stretch | ac.bw_mhz | >= 800 MHz (stretch) | 1141 MHz | ss_cold | core extracted |
+| noise_stretch | noise.vn_nv | <= 3 nV/rtHz (stretch) | 6.3 nV/rtHz, missed | ss_hot | core extracted, .noise |
 
-vga_cascade.toml ends in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic, an LVS
-match for vga_cell and vga_cascade, and its own row at the five corners. All four planted faults
-are caught: a dead start-up (fault_circuit), an open diode via (fault_layout), the sense nodes
-of the offset loop crossed in the core (fault_circuit_model, caught by the model bench) and a
-sequencer that leaves code 7 one edge early (fault_logic). At the five crossings of the
-specification's ranges every row and the headroom budget are met (`make crossings`,
-doc/runs.md). `signoff/pending` is empty.
+The drawn blocks' own rows, each in its own configuration on that block alone, extracted:
+
+| configuration | row | limit | worst | at |
+|---|---|---|---|---|
+| vga_cascade | cascade_bandwidth | >= 550 MHz | 1069 MHz | ss_cold |
+| vga_cascade | em_cuts (own check, tools/em.py) | <= 1 of the tech LEF limit | 0.84 | ff_hot |
+| vga_cascade | pn_coupling (own check, tools/symmetry.py) | <= 10 % | 8.9 % | |
+| vga_cascade | node_wiring (own check, tools/symmetry.py) | <= 30 fF | 61.4 fF, missed | outputs between cells |
+| gc_bias | isig_start (start-up of ISIG1) | <= 5 us | 0.13 us | ss_cold |
+| gc_bias | em_cuts | <= 1 | 0.35 | |
+| out_buf | out_buf_bandwidth | >= 3000 MHz | 2618 MHz, missed | ss_hot |
+| out_buf | em_cuts | <= 1 | 0.85 | ff_hot |
+| out_buf | pn_coupling | <= 10 % | 3.4 % | |
+| dcoc_lpf | lpf_slow (code 0) | 2.6 to 10.5 kHz | 5.2 to 5.7 kHz | |
+| dcoc_lpf | lpf_fast (code 7) | 44 to 175 kHz | 88 to 92 kHz | |
+| dcoc_lpf | em_cuts | <= 1 | 0.12 | ff_hot |
+
+nelcellvga.toml ends in SIGNOFF PASS, as do gc_bias.toml and dcoc_lpf.toml. vga_cascade.toml
+and out_buf.toml end in SIGNOFF OPEN on the two missed rows above, which stand in
+`signoff/pending` with their causes: each cascade input carries the wiring of a G1 gated from
+both ends, and the out_buf sinks' drain junction limits its bandwidth at ss_hot. Every
+configuration of a drawn block has zero DRC errors in the KLayout deck and in Magic and an LVS
+match. All four planted faults are caught: a dead start-up (fault_circuit), an open diode via
+(fault_layout), the sense nodes of the offset loop crossed in the core (fault_circuit_model,
+caught by the model bench) and a sequencer that leaves code 7 one edge early (fault_logic).
+The crossings of the specification's ranges (`make crossings`, doc/runs.md) were run on the
+first drawing.
 
 The datasheet is `doc/datasheet.md`, with the pins, the electrical table, power by block, the
 sequencer's timing, eye and jitter against the FL code, and its plots (`make datasheet`). Each

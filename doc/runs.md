@@ -226,26 +226,32 @@ itself runs with hold = 100.
 
 ## Eye at every corner (eye bench in CI)
 
-The jitter of each 127-bit half of the window, and the input-referred noise from `.noise` that
-sizes the Gaussian source of the transient (an estimate, since devices are silent in a
-transient).
+From `signoff run signoff/nelcellvga.toml` on the drawn core. The jitter of each 127-bit half
+of the window, the latency from a sent bit's crossing to the output's that tools/eye.py finds
+when it aligns the record with the sent PRBS7 bits, and the input-referred noise from `.noise`
+that sizes the Gaussian source of the transient (an estimate, since devices are silent in a
+transient). First drawing in brackets.
 
-| corner | eye | first half | second half | noise at 100 MHz | power |
-|---|---|---|---|---|---|
-| tt | 616 mV | 33.0 ps | 39.5 ps | 5.6 nV/rtHz | 19.0 mW |
-| ss_cold | 434 mV | 35.4 ps | 41.9 ps | 5.5 nV/rtHz | 11.1 mW |
-| ss_hot | 668 mV | 36.9 ps | 44.2 ps | 6.1 nV/rtHz | 15.8 mW |
-| ff_cold | 569 mV | 24.5 ps | 29.2 ps | 4.9 nV/rtHz | 21.8 mW |
-| ff_hot | 623 mV | 30.2 ps | 33.8 ps | 5.8 nV/rtHz | 31.7 mW |
+| corner | eye | first half | second half | latency | noise at 100 MHz | power |
+|---|---|---|---|---|---|---|
+| tt | 665 mV (616) | 29.8 ps | 33.3 ps | 0.39 ns | 5.5 nV/rtHz | 19.5 mW (19.0) |
+| ss_cold | 472 mV (434) | 34.4 ps | 37.8 ps | 0.46 ns | 5.6 nV/rtHz | 11.4 mW |
+| ss_hot | 692 mV (668) | 35.9 ps | 39.7 ps | 0.47 ns | 6.3 nV/rtHz | 16.1 mW |
+| ff_cold | 613 mV (569) | 23.1 ps | 26.2 ps | 0.31 ns | 5.0 nV/rtHz | 22.5 mW |
+| ff_hot | 849 mV (623) | 28.4 ps | 30.6 ps | 0.32 ns | 5.4 nV/rtHz | 32.3 mW |
 
 ## Offset with mismatch at the other corners (offset_corners in CI)
 
+Drawn core, hold = 100, ten samples a corner. The extraction gives every drawn finger its own
+mismatch draw, so the samples are not those of the first drawing (in brackets).
+
 | corner | worst of 10 samples |
 |---|---|
-| ss_cold | 15.6 mV (sample 10) |
-| ss_hot | 16.6 mV (sample 10) |
-| ff_cold | 17.0 mV (sample 10) |
-| ff_hot | 15.9 mV (sample 10) |
+| tt | 19.7 mV (sample 10) |
+| ss_cold | 19.2 mV (sample 10) (15.6) |
+| ss_hot | 19.4 mV (sample 10) (16.6) |
+| ff_cold | 20.5 mV (sample 10) (17.0) |
+| ff_hot | 20.5 mV (sample 10) (15.9) |
 
 ## CI time
 
