@@ -3,14 +3,16 @@
 nelcellvga is a 1 Gb/s inductorless variable-gain post-amplifier with tunable DC-offset
 cancellation, delivered as a SKY130 hard macro. It takes the differential output of an optical
 receiver's transimpedance amplifier and drives the input of a clock and data recovery circuit.
-The gain is set by a current sunk into IGC over 69 dB or more, from about -34 dB at 1 uA to 36 to
-42 dB at 100 uA. A DC-offset loop with a 3-bit lower-corner code removes the offset of the
+The gain is set by a current sunk into IGC over 71 dB or more, from about -34 dB at 1 uA to 37 to
+41 dB at 100 uA. A DC-offset loop with a 3-bit lower-corner code removes the offset of the
 TIA and of the amplifier itself, and a small sequencer runs the loop fast while it acquires
 and then hands over to the chosen code.
 
-Figures here come from the runs named beside them. "Extracted" means the three gain cells are
-the drawn cascade extracted with capacitance, with gc_bias, out_buf, dcoc_lpf and the kit
-inverters as schematics with estimated wire loads. "Model" means the real-number model.
+Figures here come from the runs named beside them. "Extracted" means the whole analog core is
+drawn and extracted with capacitance (the cascade, gc_bias, out_buf and dcoc_lpf), with
+estimated loads on the wiring between the blocks and the kit inverters as transistor netlists.
+A section marked "first drawing" was run before the leaves were drawn and the cascade redrawn,
+with gc_bias, out_buf and dcoc_lpf as schematics. "Model" means the real-number model.
 
 ## Block diagram
 
@@ -66,26 +68,26 @@ Every figure is from one `signoff run signoff/nelcellvga.toml`, which ended in S
 
 | parameter | limit | typical | worst | at | source |
 |---|---|---|---|---|---|
-| maximum gain at 20 MHz | >= 30 dB | 38.5 dB | 36.0 dB | ff_hot | extracted |
-| gain range, 100 uA less 1 uA | >= 30 dB | 71.8 dB | 69.4 dB | ff_hot | extracted |
-| -3 dB bandwidth, maximum gain | >= 500 MHz (stretch 800) | 1607 MHz | 1296 MHz | ss_cold | extracted |
-| peaking above the 20 MHz gain, 1 to 100 uA | <= 2 dB | 0.47 dB | 0.63 dB | ss_hot, 100 uA | extracted |
-| jitter, PRBS7 10 mVpp, peak to peak | <= 150 ps | 39.5 ps | 44.2 ps | ss_hot | extracted |
-| eye opening, PRBS7 10 mVpp | >= 150 mV | 616 mV | 434 mV | ss_cold | extracted |
-| residual offset 2 us after EN, 5 mV input offset, 10 mismatch samples | <= 30 mV | 15.9 mV | 17.0 mV | ff_cold | extracted |
-| supply power with data | <= 36 mW at tt | 19.0 mW | 31.7 mW | ff_hot, operating point | extracted |
-| lower corner, code 0 | 150 to 600 kHz | 334 kHz | 246 to 472 kHz | ss_cold, ff_cold | extracted |
-| lower corner, code 7 | 2.5 to 10 MHz | 5.49 MHz | 4.21 to 7.37 MHz | ss_cold, ff_cold | extracted |
-| input-referred noise at 100 MHz | <= 3 nV/rtHz (stretch) | 5.64 nV/rtHz | 6.08 nV/rtHz, missed | ss_hot | extracted, .noise |
-| peak sensitivity of a cell's feedback loop | <= 3.5 dB | 0.69 dB | 0.74 dB | ss_hot | vga_cell extracted |
-| phase margin of the offset loop, code 7 | >= 60 deg | 89.9 deg | 89.1 deg | ss_hot | extracted |
-| start-up after the supply reaches 90 % | <= 5 us | 0.019 us | 0.097 us | ss_cold | schematic (gc_bias) |
-| smallest Vds - Vdsat in the stack (project budget) | >= 100 mV | 359 mV | 203 mV | ss_cold | extracted |
-| model gain against the transistors, 1 to 100 uA | <= 1 dB | 0.28 dB | 0.49 dB | ff_cold | model against extracted |
+| maximum gain at 20 MHz | >= 30 dB | 39.9 dB | 37.6 dB | ss_cold | extracted |
+| gain range, 100 uA less 1 uA | >= 30 dB | 73.0 dB | 71.8 dB | ff_cold | extracted |
+| -3 dB bandwidth, maximum gain | >= 500 MHz (stretch 800) | 1409 MHz | 1141 MHz | ss_cold | extracted |
+| peaking above the 20 MHz gain, 1 to 100 uA | <= 2 dB | 0.58 dB | 0.65 dB | ss_hot, 100 uA | extracted |
+| jitter, PRBS7 10 mVpp, peak to peak | <= 150 ps | 33.3 ps | 39.7 ps | ss_hot | extracted |
+| eye opening, PRBS7 10 mVpp | >= 150 mV | 665 mV | 472 mV | ss_cold | extracted |
+| residual offset 2 us after EN, 5 mV input offset, 10 mismatch samples | <= 30 mV | 19.7 mV | 20.5 mV | ff_hot | extracted |
+| supply power with data | <= 36 mW at tt | 19.5 mW | 32.3 mW | ff_hot | extracted |
+| lower corner, code 0 | 150 to 600 kHz | 350 kHz | 223 to 431 kHz | ss_cold, ff_hot | extracted |
+| lower corner, code 7 | 2.5 to 10 MHz | 5.85 MHz | 3.89 to 6.92 MHz | ss_cold, ff_cold | extracted |
+| input-referred noise at 100 MHz | <= 3 nV/rtHz (stretch) | 5.53 nV/rtHz | 6.30 nV/rtHz, missed | ss_hot | extracted, .noise |
+| peak sensitivity of a cell's feedback loop | <= 3.5 dB | 0.65 dB | 0.69 dB | ss_hot | vga_cell extracted |
+| phase margin of the offset loop, code 7 | >= 60 deg | 89.4 deg | 89.1 deg | ss_hot | extracted |
+| start-up after the supply reaches 90 % | <= 5 us | 0.058 us | 0.122 us | ss_cold | extracted |
+| smallest Vds - Vdsat in the stack (project budget) | >= 100 mV | 362 mV | 206 mV | ss_cold | extracted |
+| model gain against the transistors, 1 to 100 uA | <= 1 dB | 0.31 dB | 0.57 dB | ff_hot | model against extracted |
 
-The offset row draws its samples at tt (15.9 mV worst of 10) and a project row draws 10 at each
-other corner (17.0 mV worst). Power is held at tt by the specification; the ff_hot figure is
-the operating point of the power_blocks bench. Bandwidth, peaking and jitter are nominal,
+The offset row draws its samples at tt (19.7 mV worst of 10) and a project row draws 10 at each
+corner (20.5 mV worst). Power is held at tt by the specification; the ff_hot figure is the eye
+bench's average with data. Bandwidth, peaking and jitter are nominal,
 without mismatch. The sequencer has no electrical row: its testbench passes all 37 checks, its
 reset test finds no unknown output, and its flow closes at 100 MHz with 0.094 ns of hold slack
 and 5.26 ns of setup slack at the slow corner and no violation.

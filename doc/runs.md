@@ -96,6 +96,32 @@ maximum gain falls 0.73 dB with wire resistance, which is resistance in the sign
 than the rail: with every VSS piece shorted it still falls 0.84 dB. The rows are held on the
 capacitance-only extraction, as the plan sets, with 6 dB of margin on gain_max.
 
+## The cascade redrawn to the layout rules
+
+The first drawing against the redrawn cascade, each from a whole `signoff run` at the five
+corners, worst figure. The redrawn column also has gc_bias, out_buf and dcoc_lpf drawn, which
+cost 0.02 dB, no bandwidth and 0.16 mV of systematic offset (next section), so its differences
+are the cascade's.
+
+| figure | first drawing | redrawn |
+|---|---|---|
+| cascade_bandwidth, cascade alone | 1259 MHz | 1069 MHz |
+| gain_max | 36.0 dB (ff_hot) | 37.6 dB (ss_cold) |
+| bandwidth | 1296 MHz | 1141 MHz |
+| peaking | 0.63 dB | 0.65 dB |
+| jitter | 44.2 ps | 39.7 ps |
+| eye | 434 mV | 472 mV |
+| offset, tt, 10 samples | 15.9 mV | 19.7 mV |
+| headroom | 203 mV | 206 mV |
+| em_cuts, cascade, ff_hot | 2.5 at 100 uA (one via a side) | 0.84 at 1 and 100 uA |
+| G1 gate resistance, hand estimate | 85 ohm a side, 1.7 nV/rtHz | 6.2 ohm a side, 0.45 nV/rtHz |
+| worst P/N coupling mismatch, vga_cell | 100 % | 8.9 % |
+| node wiring, worst node | 32.3 fF | 61.4 fF |
+
+The gain at tt rose from 38.5 to 39.9 dB with the redraw. The schematic carries the drawn
+finger widths of G1, Gf and the dumps, and the model bench still meets its row (0.57 dB); the
+cause of the rise was not traced.
+
 ## Extracted wiring on the cell nodes (wiring bench in CI)
 
 From the C-only extraction of vga_cascade and vga_cell (`tools/symmetry.py`, the wiring and
