@@ -269,7 +269,15 @@ class Drawing:
                     self.box("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
                     self.box("m1", cx - 0.13, band[0] + 0.02, cx + 0.13, band[1] - 0.02)
                     self.box("via1", cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075)
-            self.line(net, band[0], band[1], x0, x1, current="gate")
+            # A diode's drain current reaches its drain through the gate line.
+            diodes = {}
+            for isle in islands:
+                for unit in isle:
+                    gate, drain, _, fingers = devices[unit]
+                    if drain == net and gate == net:
+                        diodes[(drain, gate, source)] = diodes.get((drain, gate, source), 0) + fingers
+            current = self.finger_terms(diodes, len(self.trunk_x.get(net, [1]))) if diodes else "gate"
+            self.line(net, band[0], band[1], x0, x1, current=current)
 
         # buses, each drop carrying its share of the row's drain current
         row = {}

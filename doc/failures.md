@@ -163,7 +163,11 @@ says otherwise.
   2580; two, 2974 and 2590; followers gated at the top only, 3009 and 2618 MHz. The schematic
   itself, with the drawn drain areas, reaches 2627 MHz at ss_hot, so the 200 fF of sink drain
   junction sets the figure; sinks of L = 0.5 um at the same W/L carry 37 % less current
-  from the L = 1 um VBN diode (schematic, tt). Left open at 2618 MHz against 3000 MHz.
+  from the L = 1 um VBN diode (schematic, tt). Left open at 2618 MHz against 3000 MHz. The
+  drawing keeps the two top contacts of each 10 um sink drain, so the lower part of the drain
+  reaches them through up to about 3.6 kOhm of diffusion, about 130 mV at the far end at
+  ff_hot by hand against 669 mV of headroom there; no extraction with resistance has checked
+  it.
 - **out_buf pair gates at 1.30 fF against 0.38 fF (INP-SNSN, INN-SNSP).** M1 was contacted above
   and M2 below. The pair is now a mirrored pair gated from both ends, 1.42 and 1.42 fF.
 - **dcoc_lpf corner 11 % low (extracted, tt).** XMref was drawn as two fingers of 4.7 um, whose
