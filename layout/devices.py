@@ -380,7 +380,9 @@ class Drawing:
     def centroid_pattern(units):
         """A row of `units` A and `units` B that maps onto itself when mirrored with A and B
         swapped, with both on one centroid and runs of at most four units; of those, the one with
-        the fewest A-B boundaries, since each boundary puts the two drains side by side."""
+        the fewest A-B boundaries, since each boundary puts the two drains side by side. Where
+        no such row exists (an odd number of units a side, or two) the units alternate, which
+        keeps the mirror but not the centroid."""
         from itertools import combinations
         total = 2 * units
         best = None
@@ -395,7 +397,7 @@ class Drawing:
                     continue
                 if best is None or boundaries < best[0]:
                     best = (boundaries, row)
-        return best[1]
+        return best[1] if best else "AB" * units
 
     def twist(self, y_left, y_right, x_min, x_max, current, pad, gap):
         """Two m2 lines that swap levels at x = 0: the line from y_left to y_right rides a met3
@@ -408,11 +410,12 @@ class Drawing:
         return {"up": ((x_min, -0.3), (0.3, x_max)), "across": ((x_min, 0.15), (-0.15, x_max))}
 
     def mirrored_pair(self, y, finger, length, units, gates, drains, source, tie_x, jumps="ABA",
-                      both_ends=True, gate_contacts=2, step=0.8):
+                      both_ends=True, gate_contacts=2, step=0.8, bus_vias=1, gate_jog=0.55):
         """Interdigitated pair on one diffusion, an end dummy at each side, its P half mirrored
         into the N half. A (gates[0], drains[0]) and B swap places under the mirror. Gates are
         contacted at both ends, or at the top only, with two or three poly contacts a bar end,
-        and the two gate lines of a band step apart by step. Lines swap levels at the axis,
+        and the two gate lines of a band step apart by step. Each drain strip meets its bus
+        through bus_vias vias, and the gate lines' met3 jog stands at +/- gate_jog. Lines swap levels at the axis,
         with the net named in jumps riding met3 at the top gates, the bottom gates and the drain
         buses. Returns the top of the row, the y of each gate net's top line in the left and
         the right half, and the bottom of the diffusion."""
@@ -445,7 +448,9 @@ class Drawing:
         top_lines = (yt + 0.45, yt + 0.45 + step)
         bottom_lines = (yb - 0.45, yb - 0.45 - step)
         # lower edges, far enough up that the gate and bus jogs on met3 barely couple
-        buses = (yt + 1.52 + step, yt + 2.62 + step)
+        bus_height = 0.4 + 0.32 * (bus_vias - 1)
+        buses = (yt + 1.52 + step, yt + 1.52 + step + bus_height + 0.7)
+        bus_pad = max(0.8, bus_height)
 
         def level(u, x):
             return (u == "A") == (x < 0)
@@ -504,11 +509,13 @@ class Drawing:
             # drain strip up to its bus
             bus = buses[0 if level(u, xd) else 1]
             picked = [cy for cy in contacts if cy + 0.085 >= middle_y] or contacts
-            self.diffusion_column(xd, contacts, picked, picked[0] - 0.06, bus + 0.4)
-            self.box("via1", xd - 0.075, bus + 0.125, xd + 0.075, bus + 0.275)
-            self.current((xd - 0.13, picked[0] - 0.06, xd + 0.13, bus + 0.4),
+            self.diffusion_column(xd, contacts, picked, picked[0] - 0.06, bus + bus_height)
+            for k in range(bus_vias):
+                self.box("via1", xd - 0.075, bus + 0.125 + 0.32 * k, xd + 0.075, bus + 0.275 + 0.32 * k)
+            self.current((xd - 0.13, picked[0] - 0.06, xd + 0.13, bus + bus_height),
                          self.finger_terms({triple[u]: 2}))
-            self.current((xd - 0.075, bus + 0.125, xd + 0.075, bus + 0.275), self.finger_terms({triple[u]: 2}))
+            self.current((xd - 0.075, bus + 0.125, xd + 0.075, bus + bus_height - 0.125),
+                         self.finger_terms({triple[u]: 2}))
             columns.append((xs[i], {triple[u]: 1}))
             columns.append((xs[i + 1], {triple[u]: 1}))
 
@@ -536,7 +543,7 @@ class Drawing:
             left = {u: lines[0 if level(u, -1) else 1] for u in "AB"}
             right = {u: lines[0 if level(u, 1) else 1] for u in "AB"}
             other = "B" if letter == "A" else "A"
-            pieces = self.twist(left[letter], right[letter], x0, x1, "gate", 0.4, 0.55)
+            pieces = self.twist(left[letter], right[letter], x0, x1, "gate", 0.4, gate_jog)
             for u, kind in ((letter, "up"), (other, "across")):
                 net = nets[u][0]
                 for (lo, hi), y_line in zip(pieces[kind], (left[u], right[u])):
@@ -555,14 +562,15 @@ class Drawing:
         far = sum(1 for i, u in enumerate(pattern) if u == letter and side(xs[i] + pitch) != trunk_side)
         # The bus pads stand on a source column, clear of the drain strips' vias.
         pieces = self.twist(left[letter] + 0.2, right[letter] + 0.2, x0, x1,
-                            self.finger_terms({triple[letter]: 2 * far}), 0.8, 2 * pitch)
+                            self.finger_terms({triple[letter]: 2 * far}), bus_pad, 2 * pitch)
         for u, kind in ((letter, "up"), (other, "across")):
             net = nets[u][1]
             for (lo, hi), y_line in zip(pieces[kind], (left[u], right[u])):
-                self.segment(net, y_line, y_line + 0.4, lo, hi, True,
+                self.segment(net, y_line, y_line + bus_height, lo, hi, True,
                              self.finger_terms({triple[u]: 2 * units}), self.bus_pad)
-        self.box("m2", -0.15, min(left[other], right[other]), 0.15, max(left[other], right[other]) + 0.4)
-        return buses[1] + 0.8, top_y, yb
+        self.box("m2", -0.15, min(left[other], right[other]), 0.15,
+                 max(left[other], right[other]) + bus_height)
+        return buses[1] + bus_pad, top_y, yb
 
     def diffusion_column(self, cx, contacts, picked, low, high):
         for cy in contacts:

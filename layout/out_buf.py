@@ -1,7 +1,7 @@
 from devices import HEAD, Drawing, snap, draw_blocks
 
 # DEVICE SIZES (um)
-PAIR_UNITS, PAIR_L, PAIR_FINGER = 4, 0.15, 1.5      # M1 and M2, two-finger units a side
+PAIR_UNITS, PAIR_L, PAIR_FINGER = 1, 0.15, 6.0      # M1 and M2, one two-finger unit a side
 SF_FINGERS, SF_L, SF_FINGER = 4, 0.15, 10.0         # M4 and M5, each side
 SF_SD = 0.6            # wide follower diffusions take a 0.5 um met1 strip
 SINK_L, SINK_FINGER = 1.0, 10.0                     # M3, M6 and M7
@@ -255,9 +255,19 @@ def build(layout):
     d.tap(-RING, y, RING, y + 0.6)
     m1 = ("SNSN", "INP", "TAIL")
     m2 = ("SNSP", "INN", "TAIL")
+    # Three vias a drain strip, since each side's current leaves through one strip. The gate
+    # jog stands over the outer source columns, clear of the two drain strips.
     top, lines, _ = d.mirrored_pair(y + 1.1, PAIR_FINGER, PAIR_L, PAIR_UNITS, ("INP", "INN"),
-                                    ("SNSN", "SNSP"), "TAIL", RING, "ABA")
+                                    ("SNSN", "SNSP"), "TAIL", RING, "ABA", bus_vias=3,
+                                    gate_jog=2 * (PAIR_L + 0.3))
     y_inputs = {net: lines[net][0] for net in ("INP", "INN")}
+
+    # The input lines cross the SNSP trunk on their way to the left edge, so each also runs
+    # out past the SNSN trunk on the right, to load both sense nodes alike.
+    stub = TRUNKS["SNSN"][0] + 0.6
+    for net in ("INP", "INN"):
+        right = lines[net][1]
+        d.box("m2", 1.0, right - 0.16, stub, right + 0.16)
     y = top + 0.5
 
     # LOADS
