@@ -302,7 +302,7 @@ row names the test or run that covers it.
        load bodies, which are alike along their length.
      - pn_coupling row (tools/symmetry.py, part of CI): INP-xn 4.77 against INN-xp 4.75 fF,
        xp-OUTN 2.15 against xn-OUTP 2.28 fF, worst pair FBN-xp 0.76 against FBP-xn 0.84 fF
-       (8.9 %), after six attempts in the design notes. out_buf 3.4 %; dcoc_lpf
+       (8.9 %), after six attempts in the design notes. out_buf 4.2 %; dcoc_lpf
        within 10 % apart from two couplings of DCP under 0.6 fF (recorded, no row).
    * - L3
      - G1 gates were contacted at one end only: 8 fingers of 6.25/0.15 um, about 85 ohm a side
@@ -314,7 +314,9 @@ row names the test or run that covers it.
        12.8 ohm/sq, mcon 9.3 ohm, via1 4.5 ohm): fingers 3.3 ohm a side (R/12 each plus the
        0.14 um necks), bars, contacts and straps 2.9 ohm, 6.2 ohm a side in all, 0.32 nV/rtHz
        a side and 0.45 nV/rtHz differential. G2, Gf and the aux pair are gated at the top
-       only, since their gate noise is divided by the gain before them.
+       only, since their gate noise is divided by the gain before them. The out_buf pair, two
+       fingers of 6 um a side gated at both ends, has about 150 ohm a side, 1.6 nV/rtHz at
+       its own input and 0.03 nV/rtHz at the macro input at maximum gain.
    * - M1
      - The datasheet put the hand-over (HOLD + 3) x 10 ns after the first edge that EN meets,
        where it comes on that edge's HOLD + 3rd count, (HOLD + 2) periods later.

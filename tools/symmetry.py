@@ -3,7 +3,8 @@
 
 Reads the capacitors of one cell from an extracted netlist ($SIGNOFF_NETLIST when it runs as
 a signoff command bench, or a path given). The twin of a net is the net of the other polarity
-(INP and INN, xp and xn); couplings of at least 0.2 fF are compared, both directions.
+(INP and INN, xp and xn, bp0 and bn0); couplings of at least 0.2 fF are compared, both
+directions.
 """
 
 import argparse
@@ -47,12 +48,16 @@ def read_capacitors(text, cell):
 
 
 def twin_namer(nets):
-    """The net of the other polarity, or the net itself where there is none."""
+    """The net of the other polarity, or the net itself where there is none: the name with one
+    P swapped for N or the other way (INP and INN, bp0 and bn0), the last such letter first."""
     swap = {"P": "N", "N": "P", "p": "n", "n": "p"}
 
     def twin(net):
-        if net[-1:] in swap and net[:-1] + swap[net[-1]] in nets:
-            return net[:-1] + swap[net[-1]]
+        for k in range(len(net) - 1, -1, -1):
+            if net[k] in swap:
+                other = net[:k] + swap[net[k]] + net[k + 1:]
+                if other in nets:
+                    return other
         return net
     return twin
 

@@ -77,9 +77,9 @@ The drawn blocks' own rows, each in its own configuration on that block alone, e
 | vga_cascade | node_wiring (own check, tools/symmetry.py) | <= 30 fF | 61.4 fF, missed | outputs between cells |
 | gc_bias | isig_start (start-up of ISIG1) | <= 5 us | 0.13 us | ss_cold |
 | gc_bias | em_cuts | <= 1 | 0.35 | |
-| out_buf | out_buf_bandwidth | >= 3000 MHz | 2618 MHz, missed | ss_hot |
+| out_buf | out_buf_bandwidth | >= 3000 MHz | 2699 MHz, missed | ss_hot |
 | out_buf | em_cuts | <= 1 | 0.85 | ff_hot |
-| out_buf | pn_coupling | <= 10 % | 3.4 % | |
+| out_buf | pn_coupling | <= 10 % | 4.2 % | |
 | dcoc_lpf | lpf_slow (code 0) | 2.6 to 10.5 kHz | 5.2 to 5.7 kHz | |
 | dcoc_lpf | lpf_fast (code 7) | 44 to 175 kHz | 88 to 92 kHz | |
 | dcoc_lpf | em_cuts | <= 1 | 0.12 | ff_hot |
@@ -185,7 +185,7 @@ also writes the map of which transistors' current every contact and via array ca
 |---|---|---|---|
 | vga_cascade | 107.5 x 166.5 um | cascade bandwidth, EM, P/N coupling, node wiring | signoff/vga_cascade.toml |
 | gc_bias | 41.0 x 144.0 um | start-up time of ISIG1, EM | signoff/gc_bias.toml |
-| out_buf | 44.6 x 148.0 um | bandwidth into 100 fF, EM, P/N coupling | signoff/out_buf.toml |
+| out_buf | 44.6 x 153.4 um | bandwidth into 100 fF, EM, P/N coupling | signoff/out_buf.toml |
 | dcoc_lpf | 163.0 x 98.5 um | low-pass corner at codes 0 and 7, EM | signoff/dcoc_lpf.toml |
 
 Each configuration runs DRC (KLayout deck and Magic), LVS (netgen) and the C-only extraction.

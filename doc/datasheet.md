@@ -187,7 +187,7 @@ extracted). The tt eye is doc/eye_tt.png.
 ![layout of the analog blocks](layout_blocks.png)
 
 From the left: vga_cascade (107.5 x 166.5 um, three vga_cell in signal order), gc_bias
-(41.0 x 144.0 um), out_buf (44.6 x 148.0 um) and dcoc_lpf (163.0 x 98.5 um). Each pair is one
+(41.0 x 144.0 um), out_buf (44.6 x 153.4 um) and dcoc_lpf (163.0 x 98.5 um). Each pair is one
 diffusion with end dummies and mirrored halves, the loads stand between dummy resistors, and a
 tap ring surrounds each block. DRC and LVS are clean in each block's own configuration. The
 blocks are not yet assembled into the core, and the logic is not drawn.

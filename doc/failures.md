@@ -160,16 +160,25 @@ says otherwise.
 - **out_buf bandwidth 2285 MHz at ss_hot (extracted, first drawing).** The 100-finger sinks and
   their shared buses put 137 fF of wiring on each output. Attempts, ss_cold and ss_hot: mirrored
   sink halves with the gates below, 2914 and 2531 MHz; four drain contacts a strip, 2964 and
-  2580; two, 2974 and 2590; followers gated at the top only, 3009 and 2618 MHz. The schematic
+  2580; two, 2974 and 2590; followers gated at the top only, 3009 and 2618 MHz; the pair in
+  two fingers of 6 um a side (below), 2699 MHz at ss_hot. The schematic
   itself, with the drawn drain areas, reaches 2627 MHz at ss_hot, so the 200 fF of sink drain
   junction sets the figure; sinks of L = 0.5 um at the same W/L carry 37 % less current
-  from the L = 1 um VBN diode (schematic, tt). Left open at 2618 MHz against 3000 MHz. The
+  from the L = 1 um VBN diode (schematic, tt). Left open at 2699 MHz against 3000 MHz. The
   drawing keeps the two top contacts of each 10 um sink drain, so the lower part of the drain
   reaches them through up to about 3.6 kOhm of diffusion, about 130 mV at the far end at
   ff_hot by hand against 669 mV of headroom there; no extraction with resistance has checked
   it.
 - **out_buf pair gates at 1.30 fF against 0.38 fF (INP-SNSN, INN-SNSP).** M1 was contacted above
   and M2 below. The pair is now a mirrored pair gated from both ends, 1.42 and 1.42 fF.
+- **out_buf tail at 68 mV of headroom at the ss_hot_lowr crossing (extracted).** The mirrored
+  pair first took eight fingers of 1.5 um a side, one via a drain strip each, and their
+  narrow-width threshold raised the pair's Vgs, which the tail pays for. The pair is back to
+  two fingers of 6 um a side, with three vias on each drain strip for the current, which gives
+  102 mV. With so few units the pair alternates A and B and has no common centroid, which the
+  offset loop corrects, since it senses after this pair. The input lines, which run to the left
+  edge across the SNSP trunk, also run out past the SNSN trunk, which leaves the P/N
+  couplings within 4.2 %.
 - **dcoc_lpf corner 11 % low (extracted, tt).** XMref was drawn as two fingers of 4.7 um, whose
   model bin moves the replica current. It is one 9.4 um finger, as in the schematic, which
   leaves the extracted corner within 1 % of the schematic.
