@@ -302,8 +302,8 @@ row names the test or run that covers it.
        load bodies, which are alike along their length.
      - pn_coupling row (tools/symmetry.py, part of CI): INP-xn 4.77 against INN-xp 4.75 fF,
        xp-OUTN 2.15 against xn-OUTP 2.28 fF, worst pair FBN-xp 0.76 against FBP-xn 0.84 fF
-       (8.9 %), after six attempts in the design notes. out_buf 4.2 %; dcoc_lpf
-       within 10 % apart from two couplings of DCP under 0.6 fF (recorded, no row).
+       (8.9 %), after six attempts in the design notes. out_buf 4.2 %. dcoc_lpf is open in signoff/pending: DCP
+       to vlow 0.54 fF against none on DCN, every other coupling within 7.2 %.
    * - L3
      - G1 gates were contacted at one end only: 8 fingers of 6.25/0.15 um, about 85 ohm a side
        and 1.7 nV/rtHz differential, which a C-only .noise does not show.

@@ -83,11 +83,13 @@ The drawn blocks' own rows, each in its own configuration on that block alone, e
 | dcoc_lpf | lpf_slow (code 0) | 2.6 to 10.5 kHz | 5.2 to 5.7 kHz | |
 | dcoc_lpf | lpf_fast (code 7) | 44 to 175 kHz | 88 to 92 kHz | |
 | dcoc_lpf | em_cuts | <= 1 | 0.12 | ff_hot |
+| dcoc_lpf | pn_coupling | <= 10 % | 100 %, missed (DCP-vlow 0.54 fF) | |
 
-nelcellvga.toml ends in SIGNOFF PASS, as do gc_bias.toml and dcoc_lpf.toml. vga_cascade.toml
-and out_buf.toml end in SIGNOFF OPEN on the two missed rows above, which stand in
+nelcellvga.toml ends in SIGNOFF PASS, as does gc_bias.toml. vga_cascade.toml, out_buf.toml and
+dcoc_lpf.toml end in SIGNOFF OPEN on the three missed rows above, which stand in
 `signoff/pending` with their causes: each cascade input carries the wiring of a G1 gated from
-both ends, and the out_buf sinks' drain junction limits its bandwidth at ss_hot. Every
+both ends, the out_buf sinks' drain junction limits its bandwidth at ss_hot, and DCP alone
+couples 0.54 fF to the sink bias of dcoc_lpf. Every
 configuration of a drawn block has zero DRC errors in the KLayout deck and in Magic and an LVS
 match. All four planted faults are caught: a dead start-up (fault_circuit), an open diode via
 (fault_layout), the sense nodes of the offset loop crossed in the core (fault_circuit_model,
