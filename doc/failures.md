@@ -179,6 +179,11 @@ says otherwise.
   offset loop corrects, since it senses after this pair. The input lines, which run to the left
   edge across the SNSP trunk, also run out past the SNSN trunk, which leaves the P/N
   couplings within 4.2 %.
+- **dcoc_lpf DCP couples 0.54 fF to vlow, DCN none (extracted).** The lowest and highest
+  capacitor rows are DCP, and the sink with its vlow gates sits below the array. No metal of
+  the two nets comes within 1.5 um; the nearest pieces are the sink gates, 4 to 6 um of poly
+  from the lowest DCP row. A poly line on VSS between them left 0.46 fF and was not kept. Left
+  open; the hold nodes carry 25 pF each.
 - **dcoc_lpf corner 11 % low (extracted, tt).** XMref was drawn as two fingers of 4.7 um, whose
   model bin moves the replica current. It is one 9.4 um finger, as in the schematic, which
   leaves the extracted corner within 1 % of the schematic.
