@@ -265,7 +265,11 @@ row names the test or run that covers it.
      - None needed for the fault, which the model bench catches at every corner through the
        10 uA point. A symmetric .op cannot show a positive DC loop, so a bench aimed at the
        loop's sign reads stab_dcoc's phase rather than a gain.
-     - fault_circuit_model in ``signoff run`` (part of CI).
+     - fault_circuit_model in ``signoff run`` (part of CI). On the drawn core the operating
+       point sat on the balance at 10 uA too and the fault went uncaught, so the model
+       bench's macro deck now carries the TIA's 5 mV of offset, which the closed loop removes
+       and a loop of the wrong sign latches on: the fault reads 60 to 105 dB of gain error at
+       30 and 100 uA, and the normal macro 0.59 dB worst.
    * - F18
      - The flow repairs hold against HOLD_SLACK_MARGIN without the 5 % derate, so the slow
        corner's hold slack after derating is 0.094 ns against a margin of 0.1 ns. The kit's

@@ -172,7 +172,10 @@ save dcp dcn
 
 
 def macro_deck(header, netlist, levels):
-    """The analog core on transistors, DC-offset loop closed, as the ac bench drives it."""
+    """The analog core on transistors, DC-offset loop closed, as the ac bench drives it.
+
+    The TIA source carries 5 mV of offset, which the loop removes. Without it a loop of the
+    wrong sign can hold the operating point on its balance and read a normal gain."""
     lines = []
     for point in COMPARE_POINTS_UA:
         lines += [f"alterparam igc={point}u", "alterparam code=0", "reset", "op",
@@ -196,7 +199,7 @@ def macro_deck(header, netlist, levels):
 {includes}
 .param igc=100u code=0
 {SUPPLY}
-{TIA_SOURCE.replace("{ain/2}", "0.5").replace("{-ain/2}", "-0.5")}
+{TIA_SOURCE.replace("{ain/2}", "0.5").replace("{-ain/2}", "-0.5").replace("VDP tiap cm dc 0", "VDP tiap cm dc 5m")}
 CLP outp 0 100f
 CLN outn 0 100f
 {segment_pins()}

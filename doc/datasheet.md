@@ -114,7 +114,7 @@ The sequencer, the segment inverters and the enable buffers draw no static curre
 
 Gain at 20 MHz against I_gc, the model as lines and the extracted macro as points
 (`make datasheet`, model bench). The tail current follows I_gc up to a knee near 31 uA at tt
-(21 uA at ss_cold, 45 uA at ff_hot, from the model bench's tail fit) and is clamped above it,
+(21 uA at ss_cold, 46 uA at ff_hot, from the model bench's tail fit) and is clamped above it,
 so 100 uA is past the knee at every corner. A floor in gc_bias holds the gain at 1 uA near
 -34 dB at every corner.
 

@@ -204,6 +204,11 @@ says otherwise.
   loads its X node, and the tail mirror compresses by about 2 % ahead of the clamp. Cell 1 now
   has its own ratio rho = R_X / R_L, the line is fitted with 1/I weights below 0.9 I_T, and a
   fitted p-norm rounds the knee, which leaves 0.49 dB worst (ff_cold, 1 uA).
+- **fault_circuit_model uncaught on the drawn core.** With the sense nodes crossed the offset
+  loop is positive, but the operating point sat on the loop's balance at every I_gc point, so
+  the macro read a normal gain. The macro deck of the model bench now has the TIA's 5 mV of
+  offset, which the closed loop removes and a loop of the wrong sign latches on (gain error
+  101 dB at tt with the fault, 0.33 dB without).
 - **Model gain constant over I_gc in Icarus.** The gain chain sat in an `always @*` block, which
   Icarus did not wake when the real input igc changed. The chain is now a task called at every
   analog step.
