@@ -40,21 +40,21 @@ prints these runs as "on the schematic". The source column says what each figure
 
 | row | figure | limit | worst | at | source |
 |---|---|---|---|---|---|
-| gain_max | ac.gain_db | >= 30 dB | 37.6 dB | ss_cold | core extracted |
+| gain_max | ac.gain_db | >= 30 dB | 37.9 dB | ss_cold | core extracted |
 | gain_range | gc.range_db | >= 30 dB | 71.8 dB | ff_cold | core extracted |
-| bandwidth | ac.bw_mhz | >= 500 MHz | 1141 MHz | ss_cold | core extracted |
-| peaking | ac.peak_db | <= 2 dB | 0.65 dB | ss_hot, 100 uA | core extracted |
-| jitter | eye.jitter_pp_ps | <= 150 ps | 39.7 ps | ss_hot | core extracted |
-| offset | offset.offset_mv | <= 30 mV | 19.7 mV | tt, 10 samples | core extracted |
+| bandwidth | ac.bw_mhz | >= 500 MHz | 1146 MHz | ss_cold | core extracted |
+| peaking | ac.peak_db | <= 2 dB | 0.71 dB | ss_hot, 100 uA | core extracted |
+| jitter | eye.jitter_pp_ps | <= 150 ps | 49.7 ps | ss_hot | core extracted |
+| offset | offset.offset_mv | <= 30 mV | 28.9 mV | tt, 10 samples | core extracted |
 | power | eye.power_mw | <= 36 mW | 19.5 mW | tt | core extracted |
-| eye_typ | eye.eye_mv | >= 150 mV | 665 mV | tt | core extracted |
-| eye | eye.eye_mv | >= 150 mV | 472 mV | ss_cold | core extracted |
-| fl_slow | hpf.fl_slow_khz | 150 to 600 kHz | 223 to 431 kHz | ss_cold, ff_cold | core extracted |
-| fl_fast | hpf.fl_fast_mhz | 2.5 to 10 MHz | 3.9 to 6.9 MHz | ss_cold, ff_cold | core extracted |
+| eye_typ | eye.eye_mv | >= 150 mV | 670 mV | tt | core extracted |
+| eye | eye.eye_mv | >= 150 mV | 480 mV | ss_cold | core extracted |
+| fl_slow | hpf.fl_slow_khz | 150 to 600 kHz | 229 to 456 kHz | ss_cold, ff_cold | core extracted |
+| fl_fast | hpf.fl_fast_mhz | 2.5 to 10 MHz | 4.0 to 7.3 MHz | ss_cold, ff_cold | core extracted |
 | cell_stability | stab_cell.ms_db | <= 3.5 dB | 0.69 dB | ss_hot | vga_cell extracted |
-| dcoc_stability | stab_dcoc.pm_deg | >= 60 deg | 89.1 deg | ss_hot | core extracted |
+| dcoc_stability | stab_dcoc.pm_deg | >= 60 deg | 88.9 deg | ss_hot | core extracted |
 | startup | startup.tstart_us | <= 5 us | 0.12 us | ss_cold | core extracted |
-| model_gain | model.gain_err_db | <= 1 dB | 0.57 dB | ff_hot | model against core extracted |
+| model_gain | model.gain_err_db | <= 1 dB | 0.59 dB | ff_hot | model against core extracted |
 | seq_bench | seq.failures | 0 | 0 of 37 checks | tt | model with the RTL, Verilator |
 | seq_reset | seq.reset_unknown | 0 | 0 | tt | RTL, Icarus |
 | flow_violations | flow.violations | 0 | 0 | | OpenROAD flow of dcoc_seq |
@@ -63,8 +63,8 @@ prints these runs as "on the schematic". The source column says what each figure
 | flow_setup_fast | flow.setup_slack_fast_ns | >= 0 ns | 7.05 ns | ff, -40 C | OpenROAD flow of dcoc_seq |
 | flow_hold_fast | flow.hold_slack_fast_ns | >= 0 ns | 0.159 ns | ff, -40 C | OpenROAD flow of dcoc_seq |
 | headroom (project) | op.margin_mv | >= 100 mV | 206 mV | ss_cold | core extracted |
-| offset_corners (project) | offset.offset_mv | <= 30 mV | 20.5 mV | ff_hot, 10 samples | core extracted |
-| bandwidth_stretch | ac.bw_mhz | >= 800 MHz (stretch) | 1141 MHz | ss_cold | core extracted |
+| offset_corners (project) | offset.offset_mv | <= 30 mV | 29.4 mV | ff_cold, 10 samples | core extracted |
+| bandwidth_stretch | ac.bw_mhz | >= 800 MHz (stretch) | 1146 MHz | ss_cold | core extracted |
 | noise_stretch | noise.vn_nv | <= 3 nV/rtHz (stretch) | 6.3 nV/rtHz, missed | ss_hot | core extracted, .noise |
 
 The drawn blocks' own rows, each in its own configuration on that block alone, extracted:

@@ -3,7 +3,7 @@
 nelcellvga is a 1 Gb/s inductorless variable-gain post-amplifier with tunable DC-offset
 cancellation, delivered as a SKY130 hard macro. It takes the differential output of an optical
 receiver's transimpedance amplifier and drives the input of a clock and data recovery circuit.
-The gain is set by a current sunk into IGC over 71 dB or more, from about -34 dB at 1 uA to 37 to
+The gain is set by a current sunk into IGC over 71 dB or more, from about -34 dB at 1 uA to 38 to
 41 dB at 100 uA. A DC-offset loop with a 3-bit lower-corner code removes the offset of the
 TIA and of the amplifier itself, and a small sequencer runs the loop fast while it acquires
 and then hands over to the chosen code.
@@ -68,25 +68,25 @@ Every figure is from one `signoff run signoff/nelcellvga.toml`, which ended in S
 
 | parameter | limit | typical | worst | at | source |
 |---|---|---|---|---|---|
-| maximum gain at 20 MHz | >= 30 dB | 39.9 dB | 37.6 dB | ss_cold | extracted |
+| maximum gain at 20 MHz | >= 30 dB | 40.0 dB | 37.9 dB | ss_cold | extracted |
 | gain range, 100 uA less 1 uA | >= 30 dB | 73.0 dB | 71.8 dB | ff_cold | extracted |
-| -3 dB bandwidth, maximum gain | >= 500 MHz (stretch 800) | 1409 MHz | 1141 MHz | ss_cold | extracted |
-| peaking above the 20 MHz gain, 1 to 100 uA | <= 2 dB | 0.58 dB | 0.65 dB | ss_hot, 100 uA | extracted |
-| jitter, PRBS7 10 mVpp, peak to peak | <= 150 ps | 33.3 ps | 39.7 ps | ss_hot | extracted |
-| eye opening, PRBS7 10 mVpp | >= 150 mV | 665 mV | 472 mV | ss_cold | extracted |
-| residual offset 2 us after EN, 5 mV input offset, 10 mismatch samples | <= 30 mV | 19.7 mV | 20.5 mV | ff_hot | extracted |
+| -3 dB bandwidth, maximum gain | >= 500 MHz (stretch 800) | 1416 MHz | 1146 MHz | ss_cold | extracted |
+| peaking above the 20 MHz gain, 1 to 100 uA | <= 2 dB | 0.59 dB | 0.71 dB | ss_hot, 100 uA | extracted |
+| jitter, PRBS7 10 mVpp, peak to peak | <= 150 ps | 41.5 ps | 49.7 ps | ss_hot | extracted |
+| eye opening, PRBS7 10 mVpp | >= 150 mV | 670 mV | 480 mV | ss_cold | extracted |
+| residual offset 2 us after EN, 5 mV input offset, 10 mismatch samples | <= 30 mV | 28.9 mV | 29.4 mV | ff_cold | extracted |
 | supply power with data | <= 36 mW at tt | 19.5 mW | 32.3 mW | ff_hot | extracted |
-| lower corner, code 0 | 150 to 600 kHz | 350 kHz | 223 to 431 kHz | ss_cold, ff_hot | extracted |
-| lower corner, code 7 | 2.5 to 10 MHz | 5.85 MHz | 3.89 to 6.92 MHz | ss_cold, ff_cold | extracted |
+| lower corner, code 0 | 150 to 600 kHz | 354 kHz | 229 to 456 kHz | ss_cold, ff_cold | extracted |
+| lower corner, code 7 | 2.5 to 10 MHz | 5.92 MHz | 3.99 to 7.33 MHz | ss_cold, ff_cold | extracted |
 | input-referred noise at 100 MHz | <= 3 nV/rtHz (stretch) | 5.53 nV/rtHz | 6.30 nV/rtHz, missed | ss_hot | extracted, .noise |
 | peak sensitivity of a cell's feedback loop | <= 3.5 dB | 0.65 dB | 0.69 dB | ss_hot | vga_cell extracted |
-| phase margin of the offset loop, code 7 | >= 60 deg | 89.4 deg | 89.1 deg | ss_hot | extracted |
+| phase margin of the offset loop, code 7 | >= 60 deg | 89.4 deg | 88.9 deg | ss_hot | extracted |
 | start-up after the supply reaches 90 % | <= 5 us | 0.058 us | 0.122 us | ss_cold | extracted |
 | smallest Vds - Vdsat in the stack (project budget) | >= 100 mV | 362 mV | 206 mV | ss_cold | extracted |
-| model gain against the transistors, 1 to 100 uA | <= 1 dB | 0.31 dB | 0.57 dB | ff_hot | model against extracted |
+| model gain against the transistors, 1 to 100 uA | <= 1 dB | 0.33 dB | 0.59 dB | ff_hot | model against extracted |
 
-The offset row draws its samples at tt (19.7 mV worst of 10) and a project row draws 10 at each
-corner (20.5 mV worst). Power is held at tt by the specification; the ff_hot figure is the eye
+The offset row draws its samples at tt (28.9 mV worst of 10) and a project row draws 10 at each
+corner (29.4 mV worst, sample 4 at every corner). Power is held at tt by the specification; the ff_hot figure is the eye
 bench's average with data. Bandwidth, peaking and jitter are nominal,
 without mismatch. The sequencer has no electrical row: its testbench passes all 37 checks, its
 reset test finds no unknown output, and its flow closes at 100 MHz with 0.094 ns of hold slack

@@ -16,18 +16,20 @@ switches, MOS capacitors, shorted dummies, start-up devices and the I_gc mirrors
 drives into triode past the knee are listed but left out of the worst figure. The figure is
 held by the project row headroom at the five corners.
 
+Drawn core (the whole `signoff run` and `make crossings`):
+
 | corner | worst margin | drain of the worst device |
 |---|---|---|
-| tt | 359 mV | gc_bias clamp (XPT) |
-| ss_cold | 203 mV | gc_bias clamp |
-| ss_hot | 242 mV | cell 1 G1 tail |
-| ff_cold | 469 mV | gc_bias clamp |
-| ff_hot | 450 mV | gc_bias dump reference |
-| ss_cold_lowr | 144 mV | gc_bias clamp |
-| ss_hot_lowr | 115 mV | cell 1 G2 tail |
-| ff_hot_lowv_lowr | 194 mV | gc_bias clamp |
-| ff_hot_lowv_highr | 296 mV | gc_bias clamp |
-| ff_hot_highr | 443 mV | gc_bias dump reference |
+| tt | 362 mV | gc_bias clamp (XPT) |
+| ss_cold | 206 mV | gc_bias clamp |
+| ss_hot | 225 mV | cell 1 G1 tail |
+| ff_cold | 471 mV | gc_bias clamp |
+| ff_hot | 446 mV | gc_bias dump reference |
+| ss_cold_lowr | 147 mV | gc_bias clamp |
+| ss_hot_lowr | 102 mV | out_buf tail |
+| ff_hot_lowv_lowr | 192 mV | dcoc_lpf replica sink (VG) |
+| ff_hot_lowv_highr | 298 mV | dcoc_lpf replica sink (VG) |
+| ff_hot_highr | 438 mV | gc_bias dump reference |
 
 Every device has the same margin with the loop open and closed, since the aux tail stays on.
 The crossing names are those of benches/crossings.toml (ss at -40 C and 85 C with low R and C
@@ -36,19 +38,21 @@ high R and C).
 
 ## Crossings (make crossings)
 
-op, startup, stab_cell, hpf, ac and eye at the five crossings. Peaking is the worst of the five
-I_gc points. Power and eye_typ are held at tt alone, so their figures here are for the record.
+op, startup, stab_cell, hpf, ac and eye at the five crossings, on the drawn core. Peaking is the
+worst of the five I_gc points. Power and eye_typ are held at tt alone, so their figures here are
+for the record.
 
-| crossing | tstart | ms | fl_slow | fl_fast | gain | bandwidth | peaking | eye | jitter | power |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_lowr | 0.045 us | 0.70 dB | 318 kHz | 5.26 MHz | 38.0 dB | 1778 MHz | 0.51 dB | 507 mV | 33.2 ps | 17.2 mW |
-| ss_hot_lowr | 0.140 us | 0.77 dB | 508 kHz | 7.66 MHz | 42.1 dB | 1816 MHz | 0.63 dB | 805 mV | 34.8 ps | 25.7 mW |
-| ff_hot_lowv_lowr | 0.112 us | 0.65 dB | 238 kHz | 3.95 MHz | 34.3 dB | 1841 MHz | 0.28 dB | 496 mV | 36.5 ps | 23.7 mW |
-| ff_hot_lowv_highr | 0.030 us | 0.62 dB | 187 kHz | 3.20 MHz | 34.1 dB | 1332 MHz | 0.28 dB | 460 mV | 48.3 ps | 14.7 mW |
-| ff_hot_highr | 0 us | 0.65 dB | 248 kHz | 4.17 MHz | 35.9 dB | 1451 MHz | 0.32 dB | 567 mV | 45.6 ps | 19.6 mW |
+| crossing | tstart | ms | fl_slow | fl_fast | gain | bandwidth | peaking | eye | jitter | power | headroom |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_lowr | 0.057 us | 0.65 dB | 294 kHz | 4.97 MHz | 38.2 dB | 1577 MHz | 0.53 dB | 554 mV | 37.0 ps | 17.7 mW | 147 mV |
+| ss_hot_lowr | 0.156 us | 0.71 dB | 448 kHz | 7.09 MHz | 41.2 dB | 1634 MHz | 0.70 dB | 835 mV | 39.3 ps | 26.0 mW | 102 mV |
+| ff_hot_lowv_lowr | 0.122 us | 0.62 dB | 292 kHz | 4.90 MHz | 37.2 dB | 1622 MHz | 0.43 dB | 677 mV | 40.5 ps | 24.1 mW | 192 mV |
+| ff_hot_lowv_highr | 0.039 us | 0.60 dB | 223 kHz | 3.87 MHz | 36.5 dB | 1173 MHz | 0.42 dB | 575 mV | 53.5 ps | 15.0 mW | 298 mV |
+| ff_hot_highr | 0.044 us | 0.63 dB | 307 kHz | 5.15 MHz | 38.7 dB | 1276 MHz | 0.41 dB | 698 mV | 49.9 ps | 20.0 mW | 438 mV |
 
-Nothing misses at any crossing. The closest figures are fl_slow at 187 kHz and fl_fast at
-3.2 MHz (ff_hot_lowv_highr, where T0 is lowest) and the headroom at ss_hot_lowr.
+Nothing misses at any crossing. The closest figures are the headroom at ss_hot_lowr, 102 mV on
+the out_buf tail (68 mV with the out_buf pair in eight fingers of 1.5 um, see the design
+notes), and fl_slow at 223 kHz and fl_fast at 3.87 MHz at ff_hot_lowv_highr, where T0 is lowest.
 
 ## DC-offset loop at the corners (stab_dcoc)
 
@@ -99,27 +103,26 @@ capacitance-only extraction, as the plan sets, with 6 dB of margin on gain_max.
 ## The cascade redrawn to the layout rules
 
 The first drawing against the redrawn cascade, each from a whole `signoff run` at the five
-corners, worst figure. The redrawn column also has gc_bias, out_buf and dcoc_lpf drawn, which
-cost 0.02 dB, no bandwidth and 0.16 mV of systematic offset (next section), so its differences
-are the cascade's.
+corners, worst figure. The redrawn column also has gc_bias, out_buf and dcoc_lpf drawn, whose
+cost is in the next section.
 
 | figure | first drawing | redrawn |
 |---|---|---|
 | cascade_bandwidth, cascade alone | 1259 MHz | 1069 MHz |
-| gain_max | 36.0 dB (ff_hot) | 37.6 dB (ss_cold) |
-| bandwidth | 1296 MHz | 1141 MHz |
-| peaking | 0.63 dB | 0.65 dB |
-| jitter | 44.2 ps | 39.7 ps |
-| eye | 434 mV | 472 mV |
-| offset, tt, 10 samples | 15.9 mV | 19.7 mV |
+| gain_max | 36.0 dB (ff_hot) | 37.9 dB (ss_cold) |
+| bandwidth | 1296 MHz | 1146 MHz |
+| peaking | 0.63 dB | 0.71 dB |
+| jitter | 44.2 ps | 49.7 ps |
+| eye | 434 mV | 480 mV |
+| offset, tt, 10 samples | 15.9 mV | 28.9 mV |
 | headroom | 203 mV | 206 mV |
 | em_cuts, cascade, ff_hot | 2.5 at 100 uA (one via a side) | 0.84 at 1 and 100 uA |
 | G1 gate resistance, hand estimate | 85 ohm a side, 1.7 nV/rtHz | 6.2 ohm a side, 0.45 nV/rtHz |
 | worst P/N coupling mismatch, vga_cell | 100 % | 8.9 % |
 | node wiring, worst node | 32.3 fF | 61.4 fF |
 
-The gain at tt rose from 38.5 to 39.9 dB with the redraw. The schematic carries the drawn
-finger widths of G1, Gf and the dumps, and the model bench still meets its row (0.57 dB); the
+The gain at tt rose from 38.5 to 40.0 dB with the redraw. The schematic carries the drawn
+finger widths of G1, Gf and the dumps, and the model bench still meets its row (0.59 dB); the
 cause of the rise was not traced.
 
 ## Extracted wiring on the cell nodes (wiring bench in CI)
@@ -260,11 +263,15 @@ transient). First drawing in brackets.
 
 | corner | eye | first half | second half | latency | noise at 100 MHz | power |
 |---|---|---|---|---|---|---|
-| tt | 665 mV (616) | 29.8 ps | 33.3 ps | 0.39 ns | 5.5 nV/rtHz | 19.5 mW (19.0) |
-| ss_cold | 472 mV (434) | 34.4 ps | 37.8 ps | 0.46 ns | 5.6 nV/rtHz | 11.4 mW |
-| ss_hot | 692 mV (668) | 35.9 ps | 39.7 ps | 0.47 ns | 6.3 nV/rtHz | 16.1 mW |
-| ff_cold | 613 mV (569) | 23.1 ps | 26.2 ps | 0.31 ns | 5.0 nV/rtHz | 22.5 mW |
-| ff_hot | 849 mV (623) | 28.4 ps | 30.6 ps | 0.32 ns | 5.4 nV/rtHz | 32.3 mW |
+| tt | 670 mV (616) | 41.5 ps | 27.5 ps | 0.39 ns | 5.5 nV/rtHz | 19.5 mW (19.0) |
+| ss_cold | 480 mV (434) | 46.7 ps | 31.0 ps | 0.46 ns | 5.6 nV/rtHz | 11.4 mW |
+| ss_hot | 707 mV (668) | 49.7 ps | 31.9 ps | 0.46 ns | 6.3 nV/rtHz | 16.1 mW |
+| ff_cold | 617 mV (569) | 31.6 ps | 21.7 ps | 0.31 ns | 5.0 nV/rtHz | 22.5 mW |
+| ff_hot | 832 mV (623) | 38.6 ps | 25.8 ps | 0.32 ns | 5.4 nV/rtHz | 32.3 mW |
+
+The first half's jitter rose from 35.9 to 49.7 ps at ss_hot when the out_buf pair went from
+eight fingers of 1.5 um to two of 6 um a side, which also moved code 7 from 6.9 to 7.3 MHz at
+ff_cold; the cause of the rise was not traced.
 
 ## Offset with mismatch at the other corners (offset_corners in CI)
 
@@ -273,11 +280,16 @@ mismatch draw, so the samples are not those of the first drawing (in brackets).
 
 | corner | worst of 10 samples |
 |---|---|
-| tt | 19.7 mV (sample 10) |
-| ss_cold | 19.2 mV (sample 10) (15.6) |
-| ss_hot | 19.4 mV (sample 10) (16.6) |
-| ff_cold | 20.5 mV (sample 10) (17.0) |
-| ff_hot | 20.5 mV (sample 10) (15.9) |
+| tt | 28.9 mV (sample 4) |
+| ss_cold | 28.9 mV (sample 4) (15.6) |
+| ss_hot | 28.7 mV (sample 4) (16.6) |
+| ff_cold | 29.4 mV (sample 4) (17.0) |
+| ff_hot | 29.4 mV (sample 4) (15.9) |
+
+Sample 4 is the worst at every corner and leaves 0.6 mV of the 30 mV. With the out_buf pair in
+eight fingers of 1.5 um the same seeds gave 20.5 mV worst (sample 10); a different device
+count hands every later device a different draw, so the two sets of samples are not the same
+draws.
 
 ## CI time
 
