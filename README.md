@@ -94,8 +94,8 @@ configuration of a drawn block has zero DRC errors in the KLayout deck and in Ma
 match. All four planted faults are caught: a dead start-up (fault_circuit), an open diode via
 (fault_layout), the sense nodes of the offset loop crossed in the core (fault_circuit_model,
 caught by the model bench) and a sequencer that leaves code 7 one edge early (fault_logic).
-The crossings of the specification's ranges (`make crossings`, doc/runs.md) were run on the
-first drawing.
+At the five crossings of the specification's ranges every row and the headroom budget are met
+on the drawn core, the headroom by 102 mV at the closest (`make crossings`, doc/runs.md).
 
 The datasheet is `doc/datasheet.md`, with the pins, the electrical table, power by block, the
 sequencer's timing, eye and jitter against the FL code, and its plots (`make datasheet`). Each

@@ -157,8 +157,9 @@ fl_codes bench). Code 0 spans 246 to 472 kHz and code 7 spans 4.2 to 7.4 MHz.
 ### Eye and jitter against the FL code
 
 PRBS7 at 1 Gb/s, 10 mVpp through the TIA-like source with 5 mV of input offset, 100 uA, HOLD =
-30, eye read over 254 bits from 100 ns after the hand-over, extracted (`make eye-codes`). Noise
-is an estimate sized from `.noise`, because devices are silent in a transient.
+30, eye read over 254 bits from 100 ns after the hand-over, first drawing (`make eye-codes`, not
+rerun on the drawn core). Noise is an estimate sized from `.noise`, because devices are silent
+in a transient.
 
 | FL | tt eye | tt jitter | ss_cold eye | ss_cold jitter |
 |---|---|---|---|---|

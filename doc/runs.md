@@ -61,27 +61,32 @@ input offset at which the output-against-input slope reaches ten times its value
 where the aux pair runs out of tail. The offset limit is the input offset that leaves 30 mV at
 the output with no mismatch.
 
+From the whole `signoff run` on the drawn core (first drawing in brackets):
+
 | corner | T0 | crossover | correction range | offset limit |
 |---|---|---|---|---|
-| tt | 57.6 | 5.75 MHz | 95 mV | 20.6 mV |
-| ss_cold | 54.6 | 4.25 MHz | beyond the +/-150 mV sweep | 21.8 mV |
-| ss_hot | 82.4 | 6.94 MHz | 99 mV | 20.0 mV |
-| ff_cold | 69.8 | 8.33 MHz | 77 mV | 18.6 mV |
-| ff_hot | 42.3 | 5.21 MHz | 120 mV | 20.5 mV |
+| tt | 67.6 (57.6) | 6.26 MHz | 94 mV | 20.3 mV |
+| ss_cold | 58.5 (54.6) | 4.01 MHz | 81 mV | 22.3 mV |
+| ss_hot | 80.0 (82.4) | 6.27 MHz | 104 mV | 21.1 mV |
+| ff_cold | 74.7 (69.8) | 8.24 MHz | 79 mV | 19.4 mV |
+| ff_hot | 57.5 (42.3) | 6.75 MHz | 111 mV | 19.1 mV |
 
 ## Gain at the knee (DR3)
 
-ac at ff_hot, where the knee of the gain law is highest:
+ac at ff_hot, where the knee of the gain law is highest (46 uA, model bench), drawn core
+(`signoff sim signoff/nelcellvga.toml ac --corner ff_hot --at igc=60u,100u,150u`):
 
 | I_gc | gain | bandwidth | peaking |
 |---|---|---|---|
-| 60 uA | 35.999 dB | 2007 MHz | 0.310 dB |
-| 100 uA | 36.040 dB | 2008 MHz | 0.311 dB |
-| 150 uA | 36.053 dB | 2008 MHz | 0.311 dB |
+| 60 uA | 39.166 dB | 1767 MHz | 0.415 dB |
+| 100 uA | 39.209 dB | 1768 MHz | 0.416 dB |
+| 150 uA | 39.224 dB | 1768 MHz | 0.416 dB |
 
-100 and 150 uA lie 0.013 dB apart, inside the 0.1 dB that DR3 asks.
+100 and 150 uA lie 0.015 dB apart, inside the 0.1 dB that DR3 asks.
 
 ## Rails of the extracted cascade (make rails, DR11)
+
+First drawing; not rerun on the drawn core.
 
 The rails bench at tt, on the cascade extracted with capacitance only and again with wire
 resistance (benches/rails.toml). The drop is the largest voltage on any piece of the cascade's
@@ -193,6 +198,8 @@ input devices.
 
 ## Gain-control bias with mismatch (make dr7)
 
+First drawing; not rerun on the drawn core.
+
 `benches/gc_bias_mismatch.sp`, 20 fixed seeds of the kit's tt_mm models, tt, 27 C, with a
 cell's diode and one signal tail. The tail is read against k I_gc after the floor, read at
 I_gc = 0 in each sample, is taken off.
@@ -207,6 +214,8 @@ The floor itself is 79.9 +/- 5.3 uA. No sample clips the tail to zero. The tail 
 fingers with m, which share one draw in ngspice, so the spread is that of a single finger.
 
 ## Mode runs of the offset bench (make modes)
+
+First drawing; not rerun on the drawn core.
 
 tt, no mismatch, 5 mV input offset, pin code 0, hold = 100 unless changed. EN rises at 50 ns
 and the offset is read 2 us later. "None" means the code was still 7 at the end of the 2.15 us
@@ -301,10 +310,14 @@ takes about 70 s on two cores.
 
 ## Eye with another pin code
 
+First drawing; not rerun on the drawn core.
+
 The eye at tt with FL = 6: 601 mV and 68.9 ps, against 616 mV and 39.5 ps at FL = 0. The
 faster corner leaves more baseline wander in the window that starts 100 ns after hand-over.
 
 ## Eye with a mismatch sample (make eye-mismatch SEED=3)
+
+First drawing; not rerun on the drawn core.
 
 The tt eye deck with mismatch switched on and seed 3: eye 618 mV, jitter 39.1 ps (39.1 and
 33.3 ps in the two 127-bit halves), V(DCP,DCN) at hand-over 6.7 mV, 18.7 mW.
@@ -393,6 +406,8 @@ draws no static current. The last column is the output common mode.
 | ff_hot | 0.69 | 10.24 | 4.96 | 0.105 | 15.99 | 31.7 mW | 0.84 V |
 
 ## Eye against the FL code (make eye-codes)
+
+First drawing; not rerun on the drawn core.
 
 The eye bench at every FL code at tt and ss_cold (the corner of the smallest eye), 100 uA, HOLD =
 30, 5 mV input offset, noise sized from `.noise`. At FL = 7 the code never changes, so no
