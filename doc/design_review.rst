@@ -190,9 +190,9 @@ row names the test or run that covers it.
      - With HOLD = 0 the loop hands over at 75 ns before it has acquired, and at ss_cold the
        worst tt mismatch sample is 49 mV off 2 us after enable.
      - moderate
-     - None in the circuit. HOLD of 20 or more at 100 MHz keeps 23.8 mV at the worst corner,
-       which the datasheet states (HOLD of 10 was enough before M4's rerun with all ten
-       samples).
+     - None in the circuit. The datasheet asks for HOLD = 100 at 100 MHz, the offset rows'
+       setting (29.4 mV worst on the drawn core); HOLD of 10, then 20, were enough on earlier
+       drawings and are not now.
      - Offset at ss_cold with HOLD = 0, 10, 20 and 40 (done, doc/runs.md).
    * - F12
      - The eye bench read the hand-over from SEG0 alone, so any FL but 0 failed the run.
@@ -344,10 +344,10 @@ row names the test or run that covers it.
        first comparison was not said; ``make eye`` rewrote a committed plot; superseded
        stab_dcoc crossing figures stayed in the records.
      - minor
-     - Hold = 10 rerun with samples 1 to 10 on the drawn core: sample 2 reads 36.9 mV at
-       ss_cold, so the datasheet now asks for HOLD of 20 or more, which holds 23.8 mV worst at
-       the five corners. The SPEF corner, the model's revision and the knee (one figure,
+     - Hold = 10 rerun with samples 1 to 10: sample 2 reads 36.9 mV at ss_cold. Hold = 20
+       held 23.8 mV worst until the out_buf pair was redrawn, and 32.9 mV after, so the
+       datasheet now asks for HOLD = 100, the offset rows' setting. The SPEF corner, the model's revision and the knee (one figure,
        printed by the model bench) stated; ``make eye`` writes
        build/eye/eye_tt.png and only ``make datasheet`` refreshes doc/; the old table dropped.
-     - doc/runs.md (hold = 10, 20 and 30 with samples 1 to 10; model bench knee at tt).
+     - doc/runs.md (hold = 10, 20, 30 and 100 with samples 1 to 10; model bench knee).
 

@@ -153,7 +153,7 @@ datasheet` remakes every plot of the datasheet.
 | RST_N | input | asynchronous reset, active low |
 | EN | input | closes the DC-offset loop; low clears the sequencer |
 | FL[2:0] | input | DC-offset corner code after hand-over, 0 slowest, 7 fastest |
-| HOLD[7:0] | input | clock cycles at code 7 after EN rises, 20 or more to meet the offset at 2 us; FL applies from clock edge HOLD + 3 after EN (HOLD + 4 when EN meets the setup window) |
+| HOLD[7:0] | input | clock cycles at code 7 after EN rises, 100 to meet the offset at 2 us (20 is not enough); FL applies from clock edge HOLD + 3 after EN (HOLD + 4 when EN meets the setup window) |
 
 ## Blocks
 

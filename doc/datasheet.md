@@ -141,8 +141,9 @@ the setup window it loads one edge later. At 100 MHz the hand-over therefore com
 (HOLD + 2) x 10 ns to (HOLD + 3) x 10 ns after that first edge, as the seq bench checks with its
 exact-edge case (EN 5 ns before an edge, pin code on edge HOLD + 3 itself) and its window case
 (EN 1 ps before an edge). The residual output offset meets
-30 mV at 2 us after EN with HOLD of 20 or more (23.8 mV worst over ten mismatch samples at each
-of the five corners); with HOLD = 10 one sample reads 36.9 mV at ss_cold. With HOLD = 0 the loop hands over before it has
+30 mV at 2 us after EN with HOLD = 100 (29.4 mV worst over ten mismatch samples at each of the
+five corners, the offset rows); with HOLD = 20 one sample reads 31.3 to 32.9 mV at every
+corner. Values between were not run. With HOLD = 0 the loop hands over before it has
 acquired, and at ss_cold the worst tt mismatch sample stays above 30 mV (doc/runs.md).
 
 The lower corner f_L is (1 + T0) / (2 pi R(code) C). R(code) steps by about 1.5 a code, and T0
@@ -221,7 +222,7 @@ gain at 20 MHz is within 0.49 dB at 1, 3, 10, 30 and 100 uA at every corner, and
 
 - Input-referred noise is about 6.1 nV/rtHz at 100 MHz (ss_hot), against the 3 nV/rtHz stretch
   goal. The goal is not met.
-- HOLD must be 20 or more at 100 MHz for the offset figure at 2 us.
+- HOLD must be 100 at 100 MHz for the offset figure at 2 us; 20 is not enough.
 - The output common mode is 0.71 V at tt and spans 0.51 V (ss_hot) to 0.95 V (ff_cold)
   (power_blocks bench), which the CDR input must accept.
 - Only the gain cells are drawn. gc_bias, out_buf, dcoc_lpf and the logic are schematics with

@@ -259,8 +259,16 @@ Rerun on the drawn core with samples 1 to 10 (`signoff sim signoff/nelcellvga.to
 | 20 | 23.2 mV (sample 10) | 22.6, 21.9, 23.7, 23.8 mV (sample 10) |
 | 30 | 21.9 mV (sample 10) | not run |
 
-Twenty clock cycles at code 7 are enough, and the datasheet asks for them. The offset row
-itself runs with hold = 100.
+These three ran with the out_buf pair in eight fingers of 1.5 um. With the pair in two fingers
+of 6 um (the drawing now), each sample draws differently, and:
+
+| hold | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 20 | 31.8 mV | 32.1 mV | 31.3 mV | 32.7 mV | 32.9 mV |
+| 100 (offset rows) | 28.9 mV | 28.9 mV | 28.7 mV | 29.4 mV | 29.4 mV |
+
+All worst cases are sample 4. The datasheet asks for hold = 100, the rows' setting; values
+between 20 and 100 were not run.
 
 ## Eye at every corner (eye bench in CI)
 
