@@ -158,10 +158,10 @@ with ten mismatch samples a corner). The systematic offset is the offset bench w
 
 | figure | schematic leaves | drawn leaves | cost | budget |
 |---|---|---|---|---|
-| gain at 100 uA (ss_cold) | 37.62 dB | 37.60 dB | 0.02 dB | 0.5 dB |
-| bandwidth (ss_cold) | 1139.6 MHz | 1140.7 MHz | none | 5 % |
-| offset without mismatch (ss_cold) | 8.94 mV | 8.78 mV | 0.16 mV | 2 mV |
-| offset, worst of 50 mismatch samples | 12.0 mV (ff_cold) | 20.5 mV (ff_hot) | see below | 2 mV |
+| gain at 100 uA (ss_cold) | 37.91 dB | 37.89 dB | 0.02 dB | 0.5 dB |
+| bandwidth (ss_cold) | 1139.7 MHz | 1146.0 MHz | none | 5 % |
+| offset without mismatch (ss_cold) | 9.00 mV | 8.84 mV | 0.16 mV | 2 mV |
+| offset, worst of 50 mismatch samples | 12.2 mV (ff_cold) | 29.4 mV (ff_cold) | see below | 2 mV |
 
 The mismatch figures do not compare like with like. In the schematic a device written with m
 takes one draw for all its copies, while the extraction gives every drawn finger its own, so
