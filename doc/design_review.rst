@@ -207,9 +207,9 @@ row names the test or run that covers it.
      - moderate
      - T0 is the product of the model's own gain chain at each I_gc (aux pair, cells 2 and 3,
        CML to the sense nodes), and each pole sits at 1.39 f_c.
-     - model bench at the five corners (part of CI): T0 0.062 to 0.080 at 1 uA and 44 to 86 at
+     - model bench at the five corners (part of CI): T0 0.064 to 0.102 at 1 uA and 61 to 83 at
        100 uA. For the record, f_L within 1.5 % of the transistors at 1 uA and within 3 % at
-       code 0 and 100 uA. Code 7 at 100 uA reads 5 to 11 % high and the bandwidth 8 to 42 %
+       code 0 and 100 uA. Code 7 at 100 uA reads 4 to 7 % high and the bandwidth 8 to 39 %
        high (F13).
    * - DR13
      - The plan's hand-over timing is not the RTL's: the pin code applies on edge hold + 3
@@ -221,7 +221,7 @@ row names the test or run that covers it.
      - seq bench (part of CI): 37 checks, no failure. fault_logic, which takes the release
        from the first synchroniser flop, fails 15 of them.
    * - F13
-     - The model's bandwidth is 8 to 42 % above the transistors'. Three real poles at 1.39 f_c
+     - The model's bandwidth is 8 to 39 % above the transistors' (8 to 42 % on the first drawing). Three real poles at 1.39 f_c
        match three maximally flat cells only, and the fit puts A0 beta between 0.25 and 1.3
        at 100 uA over the corners. The out_buf pole and the cascade's own wiring (F9) are
        outside the cell fit.

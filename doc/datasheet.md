@@ -99,12 +99,12 @@ extracted).
 
 | block | tt (mA) | ss_cold (mA) | ff_hot (mA) |
 |---|---|---|---|
-| gc_bias | 0.47 | 0.31 | 0.69 |
-| vga_cascade | 6.80 | 4.44 | 10.24 |
-| out_buf | 3.23 | 2.04 | 4.96 |
-| dcoc_lpf | 0.07 | 0.04 | 0.10 |
-| total | 10.56 | 6.83 | 15.99 |
-| power | 19.0 mW | 11.1 mW | 31.7 mW |
+| gc_bias | 0.47 | 0.31 | 0.70 |
+| vga_cascade | 6.81 | 4.42 | 10.32 |
+| out_buf | 3.46 | 2.28 | 5.20 |
+| dcoc_lpf | 0.07 | 0.04 | 0.11 |
+| total | 10.81 | 7.05 | 16.32 |
+| power | 19.5 mW | 11.4 mW | 32.3 mW |
 
 The sequencer, the segment inverters and the enable buffers draw no static current.
 
@@ -147,13 +147,13 @@ corner. Values between were not run. With HOLD = 0 the loop hands over before it
 acquired, and at ss_cold the worst tt mismatch sample stays above 30 mV (doc/runs.md).
 
 The lower corner f_L is (1 + T0) / (2 pi R(code) C). R(code) steps by about 1.5 a code, and T0
-is the DC loop gain, 44 to 86 at 100 uA and 0.06 to 0.08 at 1 uA (model bench), where the loop only trims
+is the DC loop gain, 61 to 83 at 100 uA and 0.06 to 0.10 at 1 uA (model bench), where the loop only trims
 the DC gain by 0.6 dB.
 
 ![lower corner against code](fl_codes.png)
 
 Lower -3 dB corner at every code, 100 uA, extracted, at the five corners (`make datasheet`,
-fl_codes bench). Code 0 spans 246 to 472 kHz and code 7 spans 4.2 to 7.4 MHz.
+fl_codes bench). Code 0 spans 229 to 456 kHz and code 7 spans 4.0 to 7.3 MHz.
 
 ### Eye and jitter against the FL code
 
@@ -214,22 +214,23 @@ buffer gains, three real poles at 1.39 times the cell's -3 dB frequency and the 
 with R(code) and C. Its state moves by exact exponential steps of STEP_PS (default 5 ps). Its
 built-in values are the typical ones. The model bench writes the values of any corner to a
 parameter file in build/, which `+params=FILE` loads. Against the extracted macro the model's
-gain at 20 MHz is within 0.49 dB at 1, 3, 10, 30 and 100 uA at every corner, and its f_L within
-3 % at code 0 and 11 % at code 7. Its bandwidth reads 8 to 42 % high and is an upper bound
+gain at 20 MHz is within 0.59 dB at 1, 3, 10, 30 and 100 uA at every corner, and its f_L within
+3 % at code 0 and 7 % at code 7. Its bandwidth reads 8 to 39 % high and is an upper bound
 (doc/runs.md).
 
 ## Known limits of use
 
-- Input-referred noise is about 6.1 nV/rtHz at 100 MHz (ss_hot), against the 3 nV/rtHz stretch
-  goal. The goal is not met.
+- Input-referred noise is about 6.3 nV/rtHz at 100 MHz (ss_hot), against the 3 nV/rtHz stretch
+  goal. The goal is not met; half of its power is 1/f of G1 and the aux pair (doc/runs.md).
 - HOLD must be 100 at 100 MHz for the offset figure at 2 us; 20 is not enough.
-- The output common mode is 0.71 V at tt and spans 0.51 V (ss_hot) to 0.95 V (ff_cold)
+- The output common mode is 0.69 V at tt and spans 0.49 V (ss_hot) to 0.93 V (ff_cold)
   (power_blocks bench), which the CDR input must accept.
-- Only the gain cells are drawn. gc_bias, out_buf, dcoc_lpf and the logic are schematics with
-  estimated wire loads, and the logic is timed by its own flow (slack 5.26 ns setup and
-  0.094 ns hold at the slow corner, 100 MHz).
-- Extracted wiring on the X and inter-cell nodes is 31 to 32 fF against a 30 fF budget. Every
-  row holds with it.
+- The four analog blocks are drawn but not yet assembled: the wiring between them keeps
+  estimated loads. The logic is timed by its own flow (slack 5.26 ns setup and 0.094 ns hold
+  at the slow corner, 100 MHz) and is not drawn into the macro.
+- Extracted wiring is 48 fF on the X nodes and 61 fF on the nodes between cells, against a
+  30 fF budget. Every row holds with it.
+- The residual offset meets its 30 mV by 0.6 mV at the worst mismatch sample.
 - Mismatch is drawn only in the offset rows (10 samples at each corner) and in one recorded
   eye run. Bandwidth, peaking and jitter are nominal.
 - At 1 uA the offset loop gain is below 1, so the loop corrects little offset at low gain.

@@ -335,16 +335,16 @@ The tt eye deck with mismatch switched on and seed 3: eye 618 mV, jitter 39.1 ps
 The model bench fits the model to block runs at I_gc = 0.5, 2, 5, 15, 20, 25, 35, 40, 50 and
 200 uA (gc_bias, three extracted vga_cell and out_buf in signal order with the offset loop
 open, and dcoc_lpf driven with a test current), then compares the model's gain at 20 MHz with
-the macro on transistors (cascade extracted, loop closed at code 0) at 1, 3, 10, 30 and
-100 uA. Each cell gives the transistor gain in dB and the model's difference from it.
+the macro on transistors (drawn core, loop closed at code 0, 5 mV of TIA offset) at 1, 3, 10,
+30 and 100 uA. Each cell gives the transistor gain in dB and the model's difference from it.
 
 | corner | 1 uA | 3 uA | 10 uA | 30 uA | 100 uA | gain_err_db |
 |---|---|---|---|---|---|---|
-| tt | -33.3 / +0.28 | -16.9 / +0.04 | 10.4 / -0.17 | 37.3 / -0.07 | 38.5 / -0.02 | 0.28 dB |
-| ss_cold | -34.8 / +0.16 | -14.6 / +0.08 | 16.7 / -0.15 | 37.4 / +0.08 | 37.5 / -0.02 | 0.16 dB |
-| ss_hot | -34.8 / +0.20 | -16.6 / -0.06 | 13.4 / -0.28 | 41.2 / -0.43 | 41.9 / -0.01 | 0.43 dB |
-| ff_cold | -33.3 / +0.49 | -17.0 / +0.39 | 11.4 / -0.00 | 39.7 / -0.06 | 41.1 / -0.06 | 0.49 dB |
-| ff_hot | -33.4 / +0.48 | -20.7 / +0.16 | 2.6 / -0.16 | 27.2 / -0.14 | 36.0 / +0.07 | 0.48 dB |
+| tt | -33.1 / +0.33 | -16.3 / +0.10 | 11.5 / -0.12 | 38.6 / +0.04 | 40.0 / +0.03 | 0.33 dB |
+| ss_cold | -34.8 / +0.21 | -14.5 / +0.12 | 17.0 / -0.11 | 37.8 / +0.10 | 37.9 / +0.01 | 0.21 dB |
+| ss_hot | -35.5 / +0.23 | -17.1 / -0.04 | 12.8 / -0.26 | 40.5 / -0.38 | 41.1 / +0.05 | 0.38 dB |
+| ff_cold | -30.6 / +0.57 | -14.6 / +0.37 | 12.8 / +0.01 | 39.5 / +0.13 | 41.2 / +0.00 | 0.57 dB |
+| ff_hot | -33.5 / +0.59 | -20.3 / +0.23 | 4.0 / -0.11 | 29.7 / -0.10 | 39.2 / +0.11 | 0.59 dB |
 
 For the record (DR12), the closed-loop pole of the offset loop and the bandwidth at 1 and
 100 uA, transistors / model. The pole is read from the phase lead (F15), so at 100 uA and
@@ -352,14 +352,14 @@ code 0 it sits 10 % above the -3 dB corner of the hpf and fl_codes benches.
 
 | corner | T0 at 1 uA | T0 at 100 uA | 1 uA code 0 (kHz) | 1 uA code 7 (kHz) | 100 uA code 0 (kHz) | 100 uA code 7 (kHz) | BW 1 uA (MHz) | BW 100 uA (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.076 | 60.8 | 6.53 / 6.46 | 106.7 / 107.0 | 366 / 371 | 5779 / 6151 | 1095 / 1349 | 1608 / 2035 |
-| ss_cold | 0.062 | 58.0 | 5.04 / 4.98 | 82.4 / 82.5 | 271 / 277 | 4325 / 4582 | 918 / 1306 | 1296 / 1554 |
-| ss_hot | 0.068 | 85.5 | 5.54 / 5.50 | 89.1 / 89.7 | 452 / 445 | 6923 / 7270 | 886 / 1067 | 1341 / 1718 |
-| ff_cold | 0.073 | 75.4 | 7.68 / 7.58 | 127.7 / 127.5 | 526 / 540 | 8193 / 9080 | 1396 / 1772 | 2081 / 2521 |
-| ff_hot | 0.080 | 44.3 | 8.09 / 8.04 | 131.5 / 132.5 | 333 / 337 | 5276 / 5552 | 1347 / 1450 | 2010 / 2815 |
+| tt | 0.080 | 70.5 | 6.06 / 6.00 | 99.4 / 99.8 | 397 / 397 | 6270 / 6603 | 900 / 1052 | 1418 / 1685 |
+| ss_cold | 0.064 | 61.7 | 4.43 / 4.38 | 72.7 / 72.8 | 253 / 258 | 4074 / 4293 | 766 / 1066 | 1146 / 1274 |
+| ss_hot | 0.066 | 82.5 | 5.12 / 5.08 | 82.6 / 83.3 | 405 / 398 | 6290 / 6529 | 739 / 876 | 1199 / 1409 |
+| ff_cold | 0.102 | 76.2 | 7.22 / 7.17 | 120.5 / 121.0 | 515 / 502 | 8103 / 8470 | 1123 / 1307 | 1867 / 2176 |
+| ff_hot | 0.080 | 60.6 | 7.69 / 7.64 | 125.4 / 126.2 | 430 / 436 | 6738 / 7205 | 1097 / 1185 | 1769 / 2258 |
 
 T0 is the model's own product of the aux pair, cells 2 and 3 and the CML gain to the sense
-nodes (stab_dcoc reads 57.6 at tt on the transistors). The model's bandwidth is 8 to 42 % high
+nodes (stab_dcoc reads 67.6 at tt on the transistors). The model's bandwidth is 8 to 39 % high
 (F13).
 
 ## Sequencer (seq bench in CI, make seq)
@@ -390,15 +390,15 @@ wire parasitics do not follow the slow and fast corners; only the cells and the 
 
 ## Lower corner at every code (fl_codes, make datasheet)
 
-The -3 dB lower corner at 100 uA, in kHz, with the extracted cascade.
+The -3 dB lower corner at 100 uA, in kHz, on the drawn core.
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 334 | 512 | 781 | 1176 | 1770 | 2693 | 4142 | 5488 |
-| ss_cold | 246 | 377 | 573 | 858 | 1277 | 1924 | 3003 | 4209 |
-| ss_hot | 397 | 610 | 926 | 1388 | 2078 | 3163 | 4968 | 6432 |
-| ff_cold | 472 | 737 | 1134 | 1713 | 2576 | 3897 | 5868 | 7368 |
-| ff_hot | 313 | 481 | 729 | 1099 | 1663 | 2535 | 3826 | 5049 |
+| tt | 354 | 546 | 834 | 1256 | 1887 | 2876 | 4489 | 5915 |
+| ss_cold | 229 | 352 | 533 | 797 | 1183 | 1780 | 2805 | 3991 |
+| ss_hot | 353 | 541 | 822 | 1234 | 1846 | 2809 | 4462 | 5939 |
+| ff_cold | 456 | 714 | 1103 | 1665 | 2501 | 3799 | 5829 | 7328 |
+| ff_hot | 394 | 610 | 927 | 1398 | 2113 | 3236 | 4922 | 6276 |
 
 ## Supply current by block (power_blocks, make datasheet)
 
@@ -407,11 +407,11 @@ draws no static current. The last column is the output common mode.
 
 | corner | gc_bias | vga_cascade | out_buf | dcoc_lpf | total | power | output CM |
 |---|---|---|---|---|---|---|---|
-| tt | 0.47 | 6.80 | 3.23 | 0.069 | 10.56 | 19.0 mW | 0.71 V |
-| ss_cold | 0.31 | 4.44 | 2.04 | 0.043 | 6.83 | 11.1 mW | 0.56 V |
-| ss_hot | 0.44 | 6.25 | 2.99 | 0.063 | 9.74 | 15.8 mW | 0.51 V |
-| ff_cold | 0.47 | 7.11 | 3.35 | 0.071 | 11.00 | 21.8 mW | 0.95 V |
-| ff_hot | 0.69 | 10.24 | 4.96 | 0.105 | 15.99 | 31.7 mW | 0.84 V |
+| tt | 0.47 | 6.81 | 3.46 | 0.069 | 10.81 | 19.5 mW | 0.69 V |
+| ss_cold | 0.31 | 4.42 | 2.28 | 0.044 | 7.05 | 11.4 mW | 0.54 V |
+| ss_hot | 0.44 | 6.21 | 3.19 | 0.064 | 9.91 | 16.1 mW | 0.49 V |
+| ff_cold | 0.48 | 7.19 | 3.63 | 0.072 | 11.37 | 22.5 mW | 0.93 V |
+| ff_hot | 0.70 | 10.32 | 5.20 | 0.106 | 16.32 | 32.3 mW | 0.83 V |
 
 ## Eye against the FL code (make eye-codes)
 
