@@ -148,7 +148,7 @@ acquired, and at ss_cold the worst tt mismatch sample stays above 30 mV (doc/run
 
 The lower corner f_L is (1 + T0) / (2 pi R(code) C). R(code) steps by about 1.5 a code, and T0
 is the DC loop gain, 61 to 83 at 100 uA and 0.06 to 0.10 at 1 uA (model bench), where the loop only trims
-the DC gain by 0.6 dB.
+the DC gain by up to 0.8 dB.
 
 ![lower corner against code](fl_codes.png)
 
