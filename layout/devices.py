@@ -256,6 +256,14 @@ class Drawing:
             if not lower and net != gate_net.get("top"):
                 self.current((cx - 0.075, top_bus[net] + via_y[0], cx + 0.075, top_bus[net] + via_y[-1] + 0.15), terms)
 
+        # fingers of each device in the row
+        row = {}
+        for isle in islands:
+            for unit in isle:
+                gate, drain, _, fingers = devices[unit]
+                key = (drain, gate, source)
+                row[key] = row.get(key, 0) + fingers
+
         # gate bands: li over the bars, strapped to met2 between the strips
         for side, net in gate_net.items():
             band = (yt + 0.2, yt + 0.6) if side == "top" else (yb - 0.6, yb - 0.2)
@@ -270,22 +278,11 @@ class Drawing:
                     self.box("m1", cx - 0.13, band[0] + 0.02, cx + 0.13, band[1] - 0.02)
                     self.box("via1", cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075)
             # A diode's drain current reaches its drain through the gate line.
-            diodes = {}
-            for isle in islands:
-                for unit in isle:
-                    gate, drain, _, fingers = devices[unit]
-                    if drain == net and gate == net:
-                        diodes[(drain, gate, source)] = diodes.get((drain, gate, source), 0) + fingers
+            diodes = {key: n for key, n in row.items() if key[0] == key[1] == net}
             current = self.finger_terms(diodes, len(self.trunk_x.get(net, [1]))) if diodes else "gate"
             self.line(net, band[0], band[1], x0, x1, current=current)
 
         # buses, each drop carrying its share of the row's drain current
-        row = {}
-        for isle in islands:
-            for unit in isle:
-                gate, drain, _, fingers = devices[unit]
-                key = (drain, gate, source)
-                row[key] = row.get(key, 0) + fingers
         for net, y in top_bus.items():
             drains = {key: n for key, n in row.items() if key[0] == net}
             self.line(net, y, y + bus_height, x0, x1, pad=self.bus_pad,
@@ -415,9 +412,9 @@ class Drawing:
         into the N half. A (gates[0], drains[0]) and B swap places under the mirror. Gates are
         contacted at both ends, or at the top only, with two or three poly contacts a bar end,
         and the two gate lines of a band step apart by step. Each drain strip meets its bus
-        through bus_vias vias, and the gate lines' met3 jog stands at +/- gate_jog. Lines swap levels at the axis,
-        with the net named in jumps riding met3 at the top gates, the bottom gates and the drain
-        buses. Returns the top of the row, the y of each gate net's top line in the left and
+        through bus_vias vias, and the gate lines' met3 jog stands at +/- gate_jog. Lines swap
+        levels at the axis, with the net named in jumps riding met3 at the top gates, the bottom
+        gates and the drain buses. Returns the top of the row, the y of each gate net's top line in the left and
         the right half, and the bottom of the diffusion."""
         pattern = self.centroid_pattern(units)
         total = 2 * units

@@ -193,13 +193,17 @@ def macro_deck(header, netlist, levels):
                       f"wrdata response_{point}u_{code}.txt h"]
     control = "\n".join(lines)
     includes = "\n".join(f".include {ROOT / level}" for level in levels)
+    source = TIA_SOURCE.replace("{ain/2}", "0.5").replace("{-ain/2}", "-0.5")
+    if "VDP tiap cm dc 0" not in source:
+        raise BenchError("the TIA source has no VDP line to carry the offset")
+    source = source.replace("VDP tiap cm dc 0", "VDP tiap cm dc 5m")
     return f"""* model comparison: the macro on transistors
 .include {header}
 .include {netlist}
 {includes}
 .param igc=100u code=0
 {SUPPLY}
-{TIA_SOURCE.replace("{ain/2}", "0.5").replace("{-ain/2}", "-0.5").replace("VDP tiap cm dc 0", "VDP tiap cm dc 5m")}
+{source}
 CLP outp 0 100f
 CLN outn 0 100f
 {segment_pins()}
