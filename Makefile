@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
 .PHONY: all cosim layout prbs test unit signoff setup eye eye-mismatch eye-redraw crossings op rails tail-rc dr7 \
-	modes budget noise-table offset-budget offset-yield model seq flow eye-codes plots datasheet clean
+	modes budget noise-table offset-budget offset-yield powerup model seq flow eye-codes plots datasheet clean
 
 all: cosim layout
 
@@ -167,6 +167,14 @@ offset-yield: all
 		$(SIGNOFF_SIM) offset --corner $$corner --samples 40 --out build/yield/$$corner -j $$(nproc) | grep "^row offset,"; \
 	done
 	python3 tools/offset_yield.py build/yield/tt/spec/offset build/yield/ss_cold/spec/offset build/yield/ff_hot/spec/offset
+
+# Offset 2 us after an EN raised TEN after a 10 ns supply ramp, on the offset row's ten
+# mismatch samples at ss_cold, where the hold capacitors charge slowest
+TEN ?= 100u
+
+powerup: all
+	$(SIGNOFF_SIM) powerup --corner ss_cold --samples 10 --at ten=$(TEN) --out build/powerup -j $$(nproc) \
+		| grep "^powerup"
 
 # MODEL AND LOGIC
 # The model bench fits the model to the block benches and compares it with the transistors.

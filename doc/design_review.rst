@@ -7,7 +7,7 @@ plan added R1 to R3, and the first-cut simulations added F1 to F5. The first cut
 its corners and crossings and a review of the layout, model and logic plans added H1 and DR9 to
 DR13. The corner and layout work added F6 to F12, and the model, sequencer bench and flow added
 F13 to F18. A review of the drawn cascade and of the records added L1 to L3 and M1 to M4, and a
-review of the whole drawn core added N1 to N8. Each row names the test or run that covers it.
+review of the whole drawn core added N1 to N9. Each row names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -445,3 +445,9 @@ review of the whole drawn core added N1 to N8. Each row names the test or run th
      - A selector that matches no transistor fails, as does a transistor with no operating
        point. Licon cuts are left out with the reason in L1: no limit is published for them.
      - tests/test_em.py (part of CI), with a selector that names no device.
+   * - N9
+     - EN raised 5 us after power-up misses the offset row, because the hold capacitors still
+       charge from 0 V.
+     - moderate
+     - The datasheet and README require EN low for 100 us after the supply.
+     - ``make powerup``, ss_cold, ten samples.

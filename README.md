@@ -55,7 +55,7 @@ prints these runs as "on the schematic". The source column says what each figure
 | fl_fast | hpf.fl_fast_mhz | 2.5 to 10 MHz | 3.25 to 7.19 MHz | ss_cold, ff_cold | core extracted |
 | cell_stability | stab_cell.ms_db | <= 3.5 dB | 0.76 dB | ss_hot | vga_cell extracted |
 | dcoc_stability | stab_dcoc.pm_deg | >= 60 deg | 81.6 deg | ss_hot | core extracted |
-| startup | startup.tstart_us | <= 5 us | 0.12 us | ss_cold | core extracted |
+| startup (bias reference start-up after the supply reaches 90 %) | startup.tstart_us | <= 5 us | 0.12 us | ss_cold | gc_bias extracted |
 | model_gain | model.gain_err_db | <= 1 dB | 0.54 dB | ff_cold | model against core extracted |
 | seq_bench | seq.failures | 0 | 0 of 37 checks | tt | model with the RTL, Verilator |
 | seq_reset | seq.reset_unknown | 0 | 0 | tt | RTL, Icarus |
@@ -145,16 +145,17 @@ Other targets: `make layout` (the GDS of vga_cell and vga_cascade in build/layou
 CORNER=ss_cold` (Vds - Vdsat of every transistor with the DCOC on and off), `make crossings`
 (the shortest benches at the crossings named in benches/crossings.toml), `make rails` (the
 cascade extracted with wire resistance against capacitance only), `make tail-rc` (the same for
-out_buf, with the headroom at ss_hot_lowr), `make modes` (offset bench
-with an RST_N pulse, an EN pulse, hold = 0 and 255, and CLK stopped), `make offset-budget` (the
-output offset by source from the kit's mismatch figures), `make offset-yield` (100 mismatch
-samples of the offset bench at tt and 40 at ss_cold and ff_hot), `make dr7` (gain-control
-bias with mismatch at 1, 3 and 10 uA), `make eye-mismatch SEED=N` (the tt eye with one
-mismatch sample) and `make eye-redraw EYE_RUN=DIR SEED=N` (an eye deck that signoff wrote, run
-again with another noise seed, or without noise at NOISE=0). Their results are kept in
-`doc/runs.md`. `make model CORNER=ss_hot`, `make seq` and `make flow` run the model bench at
-one corner, the sequencer's testbenches and its OpenROAD flow. `make eye-codes` runs the eye at
-every FL code at tt and ss_cold, and `make datasheet` remakes every plot of the datasheet.
+out_buf, with the headroom at ss_hot_lowr), `make modes` (offset bench with an RST_N pulse, an
+EN pulse, hold = 0 and 255, and CLK stopped), `make offset-budget` (the output offset by source
+from the kit's mismatch figures), `make offset-yield` (100 mismatch samples of the offset bench
+at tt and 40 at ss_cold and ff_hot), `make powerup` (the offset 2 us after an EN raised TEN
+after a 10 ns supply ramp, ten mismatch samples at ss_cold), `make dr7` (gain-control bias with
+mismatch at 1, 3 and 10 uA), `make eye-mismatch SEED=N` (the tt eye with one mismatch sample)
+and `make eye-redraw EYE_RUN=DIR SEED=N` (an eye deck that signoff wrote, run again with
+another noise seed, or without noise at NOISE=0). Their results are kept in `doc/runs.md`.
+`make model CORNER=ss_hot`, `make seq` and `make flow` run the model bench at one corner, the
+sequencer's testbenches and its OpenROAD flow. `make eye-codes` runs the eye at every FL code
+at tt and ss_cold, and `make datasheet` remakes every plot of the datasheet.
 
 ## Pins
 
@@ -166,9 +167,9 @@ every FL code at tt and ss_cold, and `make datasheet` remakes every plot of the 
 | IGC | input | gain-control current, 1 to 100 uA sunk |
 | CLK | input | sequencer clock, 100 MHz in the benches |
 | RST_N | input | asynchronous reset, active low |
-| EN | input | closes the DC-offset loop; low clears the sequencer |
+| EN | input | closes the DC-offset loop; low clears the sequencer. EN must stay low for at least 100 us after the supply reaches 90 %, while the hold capacitors charge through the chains. EN raised 5 us after power-up, or held high through it, fails the offset row |
 | FL[2:0] | input | DC-offset corner code after hand-over, 0 slowest, 7 fastest |
-| HOLD[7:0] | input | clock cycles at code 7 after EN rises, 50 or more to meet the offset at 2 us (20 is not enough; the benches use 100); FL applies from clock edge HOLD + 3 after EN (HOLD + 4 when EN meets the setup window) |
+| HOLD[7:0] | input | clock cycles at code 7 after EN rises, 100 or more to meet the offset at 2 us (50 fails it for some mismatch samples at tt, 20 is not enough); FL applies from clock edge HOLD + 3 after EN (HOLD + 4 when EN meets the setup window) |
 
 ## Blocks
 

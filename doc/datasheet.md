@@ -44,9 +44,9 @@ node of cell 1 through a small aux pair.
 | IGC | input | gain-control current, 1 to 100 uA sunk, from a source of 1 GOhm or more |
 | CLK | input | sequencer clock, 100 MHz |
 | RST_N | input | asynchronous reset, active low, released on the clock |
-| EN | input | closes the offset loop; low clears the sequencer to code 7 |
+| EN | input | closes the offset loop; low clears the sequencer to code 7. EN must stay low for at least 100 us after the supply reaches 90 %, while the hold capacitors charge through the chains. EN raised 5 us after power-up, or held high through it, fails the offset row |
 | FL[2:0] | input | lower-corner code after hand-over, 0 slowest, 7 fastest |
-| HOLD[7:0] | input | clock cycles at code 7 after EN, before the hand-over; 50 or more at 100 MHz |
+| HOLD[7:0] | input | clock cycles at code 7 after EN, before the hand-over; 100 or more at 100 MHz |
 
 ## Operating conditions
 
@@ -83,7 +83,7 @@ another run.
 | input-referred noise at 100 MHz | <= 3 nV/rtHz (stretch) | 5.16 nV/rtHz | 5.84 nV/rtHz, missed | ss_hot | extracted, .noise |
 | peak sensitivity of a cell's feedback loop | <= 3.5 dB | 0.71 dB | 0.76 dB | ss_hot | vga_cell extracted |
 | phase margin of the offset loop, code 7 | >= 60 deg | 82.6 deg | 81.6 deg | ss_hot | extracted |
-| start-up after the supply reaches 90 % | <= 5 us | 0.058 us | 0.122 us | ss_cold | extracted |
+| bias reference start-up after the supply reaches 90 % | <= 5 us | 0.058 us | 0.122 us | ss_cold | gc_bias extracted |
 | smallest Vds - Vdsat in the stack (project budget) | >= 100 mV | 362 mV | 206 mV | ss_cold | extracted |
 | model gain against the transistors, 1 to 100 uA | <= 1 dB | 0.31 dB | 0.54 dB | ff_cold | model against extracted |
 
@@ -130,7 +130,11 @@ Frequency response at 1, 3, 10, 30 and 100 uA, tt, extracted (`make plots`, ac b
 
 The loop closes as soon as EN rises, through kit buffers and with no clock in the path. The
 sequencer then keeps code 7 (the fastest corner) for HOLD clock cycles and hands over to the
-code on FL.
+code on FL. After power-up the two 50 pF hold capacitors start at 0 V and charge only through
+the chains, so EN must stay low for at least 100 us after the supply reaches 90 %. With EN
+raised 100 us after a 10 ns supply ramp, ten mismatch samples at ss_cold, where the charge is
+slowest, read 6.7 mV worst 2 us later, against 33 to 255 mV with EN raised 5 us after the
+ramp or held high through it (doc/runs.md, Enable after power-up).
 
 | event | seg_on code |
 |---|---|
@@ -146,9 +150,11 @@ the setup window it loads one edge later. At 100 MHz the hand-over therefore com
 exact-edge case (EN 5 ns before an edge, pin code on edge HOLD + 3 itself) and its window case
 (EN 1 ps before an edge).
 
-The residual output offset meets 30 mV at 2 us after EN with HOLD = 50 or more: ten mismatch
-samples at tt and ss_cold read 6.7 and 13.7 mV worst with HOLD = 50, and 6.7 and 6.8 mV with
-HOLD = 100 (doc/runs.md, Smallest HOLD). With HOLD = 20 five samples of ten at ss_cold stay
+The residual output offset meets 30 mV at 2 us after EN with HOLD = 100 or more. Ten mismatch
+samples at tt and ss_cold read 6.7 and 6.8 mV worst with HOLD = 100, and 6.7 and 13.7 mV with
+HOLD = 50 (doc/runs.md, Smallest HOLD). HOLD = 50 meets on those ten samples but fails for
+other mismatch samples at tt, whose larger open-loop offset needs longer at code 7 to bring the
+clipped preamplifier off its rail. With HOLD = 20 five samples of ten at ss_cold stay
 above 30 mV, because they leave code 7 short of their correction and the preamplifier, clipped
 at about 0.41 V, then charges the hold capacitors through the code-0 chain at a fixed 7 mV/us.
 For the same reason HOLD = 0 leaves 50 mV at 2 us at tt even without mismatch, reaching 8.6 mV
@@ -240,8 +246,8 @@ gain at 20 MHz is within 0.54 dB at 1, 3, 10, 30 and 100 uA at every corner, and
 - Input-referred noise is 5.84 nV/rtHz at 100 MHz (ss_hot), against the 3 nV/rtHz stretch
   goal. The goal is not met; 59 % of the power at tt is G1 of cell 1, half of it 1/f
   (doc/runs.md, Noise by device).
-- HOLD must be 50 or more at 100 MHz for the offset figure at 2 us; 20 is not enough, and
-  HOLD = 0 leaves about 50 mV at 2 us.
+- HOLD must be 100 or more at 100 MHz for the offset figure at 2 us. 50 fails for some
+  mismatch samples at tt, 20 is not enough, and HOLD = 0 leaves about 50 mV at 2 us.
 - The output common mode is 0.69 V at tt and spans 0.49 V (ss_hot) to 0.93 V (ff_cold)
   (power_blocks bench), which the CDR input must accept.
 - The four analog blocks are drawn but not yet assembled: the wiring between them keeps

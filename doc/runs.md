@@ -528,12 +528,12 @@ extracted leaves. Each cell is the worst sample at 2 us.
 | 100 | 6.7 mV (sample 7) | 6.8 mV (sample 7) | none |
 
 HOLD = 50 is the smallest of the values run that keeps every sample within 30 mV at both
-corners. Values between 20 and 50 were not run. The datasheet and the README ask for
-HOLD = 100, the offset rows' own setting, and its row comes from the same command without
---at (`--out build/hold_100`), not from the whole sign-off run. There the mean + 3 sigma
-statistic of the offset_3sigma row reads 10.45 mV (ss_cold). With the old loop the rows read
-28.9 mV worst at tt and 29.4 mV at ff_cold (Offset with mismatch at the other corners), on
-other draws, since the redesign changed the devices.
+corners, for these ten samples only. Values between 20 and 50 were not run. The datasheet and
+the README ask for HOLD = 100, the offset rows' own setting, and its row comes from the same
+command without --at (`--out build/hold_100`), not from the whole sign-off run. There the
+mean + 3 sigma statistic of the offset_3sigma row reads 10.45 mV (ss_cold). With the old loop
+the rows read 28.9 mV worst at tt and 29.4 mV at ff_cold (Offset with mismatch at the other
+corners), on other draws, since the redesign changed the devices.
 
 The misses are not the settled offset, which the same runs put at -5.1 to +6.7 mV. Every
 sample that misses settles positive (+1.9 to +6.7 mV, samples 3, 4, 7, 8 and 10), and these are
@@ -545,6 +545,48 @@ within 1.6 mV of their settled value at hold = 10 and within 0.3 mV from hold = 
 corners. In the samples that settle positive the hold common mode at 2 us reaches 6.3 mV
 (hold = 10, tt, sample 10), 6.1 mV (hold = 50, ss_cold, sample 8) and 5.7 mV (hold = 100,
 ss_cold, sample 8). In the others it stays within 0.8 mV.
+
+## Enable after power-up (make powerup)
+
+The whole macro from a 10 ns supply ramp with no initial condition (`uic`), drawn core with the
+preamplifier loop, at ss_cold, where the hold capacitors charge slowest, on the offset row's
+ten mismatch samples: I_gc = 100 uA, 5 mV of input offset through the TIA-like source, whose
+common mode ramps with the supply, 100 fF a side on the outputs, HOLD = 100, FL = 0 and RST_N
+released at 20 ns. EN rises at TEN and the offset is read over the 10 ns that end 2 us later.
+The bench also prints the last time before EN at which DCP or DCN lay 10 mV or more from the
+operating point with EN low, and that distance at EN. `make powerup TEN=10n,5u,50u,100u`; the
+target alone runs TEN = 100u. EN at 10 ns, the end of the ramp, stands for EN held high
+through power-up.
+
+| EN at | offset at 2 us | samples over 30 mV | hold nodes off at EN |
+|---|---|---|---|
+| 10 ns | 33.4 to 254.6 mV | 10 | 1449 to 1478 mV |
+| 5 us | 33.4 to 254.6 mV | 10 | 1214 to 1316 mV |
+| 50 us | 0.4 to 5.9 mV | none | 287 to 546 mV |
+| 100 us | 1.7 to 6.7 mV (sample 7) | none | 0.2 to 27.2 mV |
+
+The two 50 pF hold capacitors start at 0 V and settle near 1.45 V, charged only through the
+triode-PMOS chains. Their voltages at EN give 2 to 3 uA a side over the first 5 us and about
+0.9 uA from 5 to 50 us. At 5 us they have risen by 0.16 to 0.32 V, and the output 2 us after EN
+lies within 0.13 mV of the figure with EN at the end of the ramp, sample by sample. Until the
+hold nodes near their operating point the aux pair of cell 1 sits far from its bias and the
+loop cannot cancel the offset in 2 us.
+
+EN must therefore stay low for 100 us after the supply reaches 90 %. Eight samples then lie
+within 10 mV of the operating point, reached 75.7 to 99.8 us after the ramp, and samples 5
+and 8 are still 27.2 and 23.5 mV off. Sample 7, the worst, reads 6.72 mV against 6.77 mV in
+the offset_corners row at ss_cold, which starts from the operating point (Offset with mismatch
+at the other corners). With EN at 50 us every sample also meets, but with the hold nodes 0.29
+to 0.55 V short the readings are not the settled ones (sample 7 reads 1.2 mV and sample 10
+0.6 mV, against 6.7 mV at 100 us), so 50 us is not given as a setting. The other corners and
+the wider samples of the yield run were not run after power-up.
+
+The clock starts 1 us before EN. While EN is low the sequencer is cleared without a clock and
+holds code 7, and clock edges over a 100 us wait would bound the time step and take about 45
+minutes. At tt without mismatch and with EN at 5 us, an earlier form of the deck with the clock
+running from 5 ns and a 2 ns step limit read 336.39 mV. Copies with the clock from 4 us read
+336.38 mV at the same limit and 336.30 mV at the bench's 20 ns (run by hand under build/).
+Each run of `make powerup` took 58 to 120 s with eight sharing the cores.
 
 ## Eye at every corner (eye bench in CI)
 
